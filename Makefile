@@ -40,7 +40,8 @@ triode-fit:
 	$(PYTHON) -m pumice_quad.triode_fit --corners tt ss ff --work build/triode_fit --out sizing/triode_fit.json
 
 sizing:
-	$(PYTHON) -m pumice_quad.sizing --widths
+	$(PYTHON) -m pumice_quad.sizing
+	$(PYTHON) -m pumice_quad.widths
 	$(PYTHON) -m pumice_quad.budget --corner tt
 
 # The wake plot of the README, from the records of the last sign-off run

@@ -7,7 +7,7 @@
 * Each switch is 8 units of 5 um by 0.13 um (40 um). The kit draws the
 * length mismatch once per instance, so the units stay separate.
 *
-* Width (python3 -m pumice_quad.sizing --widths): at 40 um the gain over
+* Width (python3 -m pumice_quad.widths): at 40 um the gain over
 * the RF pins is within 0.4 dB of an 80 um switch (-3.41 against
 * -3.00 dB at tt) for half its LO load (0.79 against 1.56 mW) and half its
 * Crf (7.2 against 12.8 pF), and the worst-of-30 RF-to-IF isolation at the
