@@ -33,20 +33,31 @@ xcneut_p     ifa_p        if_p                                   cap_cmim     w=
 xcneut_n     ifa_n        if_n                                   cap_cmim     w=3.3u  l=3.3u
 
 * ------------------------------------------------------------------ tail mirror
-* The ratio is 70 rather than 64 because the tail runs at a lower Vds than its diode.
+* The ratio is 70 to 8 rather than 64 to 8 because the tail runs at a lower Vds than its diode.
+* The diode is eight fingers, because its threshold mismatch sets the tail current and with
+* it the gain of every part (0.53 dB of gain sigma at ss from a single finger).
 xtail        tail         tail_gate    vss          vss          sg13_lv_nmos w=140u  l=0.3u   ng=70 as=47.6p ad=47.6p ps=327.6u pd=327.6u   $ 0.8 mA at tt
-xtail_diode  tail_gate    tail_gate    vss          vss          sg13_lv_nmos w=2u    l=0.3u   ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ one tail finger
+xtail_diode  tail_gate    tail_gate    vss          vss          sg13_lv_nmos w=16u   l=0.3u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ eight tail fingers
 
 * ------------------------------------------------------------------ beta multiplier
-xheader      vdd_bias     pd_i         vdd          vdd          sg13_lv_pmos w=20u   l=0.13u  ng=4  as=6.8p  ad=6.8p  ps=42.72u pd=42.72u   $ 36 mV drop, stacks the mirror leakage in sleep
-xbeta_pd     beta_p       beta_p       vdd_bias     vdd          sg13_lv_pmos w=4u    l=0.5u   ng=2  as=1.36p ad=1.36p ps=9.36u  pd=9.36u    $ 25 uA unit
-xbeta_pm     beta_n       beta_p       vdd_bias     vdd          sg13_lv_pmos w=4u    l=0.5u   ng=2  as=1.36p ad=1.36p ps=9.36u  pd=9.36u    $ 25 uA unit
-xtail_feed   tail_gate    beta_p       vdd_bias     vdd          sg13_lv_pmos w=2u    l=0.5u   ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ half unit
-xbeta_n1     beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u    $ one pair finger at the pair density
-* The K device is one wide finger. Its lower narrow-width threshold adds a small offset that
+* The multiplier runs four units of 25 uA in parallel, each its own instance, so the
+* threshold and length draws of its NMOS average over four (0.45 dB of gain sigma at ss
+* from one unit). R is a quarter, so the current density and the gm of a unit stay put.
+xheader      vdd_bias     pd_i         vdd          vdd          sg13_lv_pmos w=40u   l=0.13u  ng=8  as=13.6p ad=13.6p ps=85.44u pd=85.44u   $ 30 mV drop, stacks the mirror leakage in sleep
+xbeta_pd     beta_p       beta_p       vdd_bias     vdd          sg13_lv_pmos w=16u   l=0.5u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 100 uA
+xbeta_pm     beta_n       beta_p       vdd_bias     vdd          sg13_lv_pmos w=16u   l=0.5u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 100 uA
+xtail_feed   tail_gate    beta_p       vdd_bias     vdd          sg13_lv_pmos w=16u   l=0.5u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 100 uA into the eight diode fingers
+xbeta_n1_1   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u    $ one pair finger at the pair density
+xbeta_n1_2   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
+xbeta_n1_3   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
+xbeta_n1_4   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
+* The K devices are wide fingers. Their lower narrow-width threshold adds a small offset that
 * makes up the cold-corner current lost in the tail mirror output conductance.
-xbeta_nk     beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ K = 4
-xrbeta       beta_r       vss                       vss          rppd         w=1u    l=15.2u  b=0                                           $ same rppd as the loads, so gm follows 1/R
+xbeta_nk_1   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ K = 4
+xbeta_nk_2   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xbeta_nk_3   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xbeta_nk_4   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xrbeta       beta_r       vss                       vss          rppd         w=4u    l=15.2u  b=0                                           $ same rppd as the loads, so gm follows 1/R
 
 * ------------------------------------------------------------------ input bias replica
 xbias_feed   bias         beta_p       vdd_bias     vdd          sg13_lv_pmos w=8u    l=0.5u   ng=4  as=2.72p ad=2.72p ps=18.72u pd=18.72u   $ 50 uA, recharges the inputs after the pulse
