@@ -5,7 +5,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: test pytest signoff typical bench triode-fit sizing plots clean
+.PHONY: test pytest signoff typical bench triode-fit sizing plots crossings clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
@@ -43,6 +43,20 @@ sizing:
 	$(PYTHON) -m pumice_quad.sizing
 	$(PYTHON) -m pumice_quad.widths
 	$(PYTHON) -m pumice_quad.budget --corner tt
+
+# Each bench once at the five crossings of crossings/crossings.toml,
+# outside CI. The record in doc/ is written even when a row is missed.
+CROSSING_BENCHES := mixer wake sleep startup selfbias restart
+CROSSING_CORNERS := ss_hot,ff_cold,ff_low,ss_bcs,ff_wcs
+CROSSING_SIM     := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
+
+crossings:
+	@mkdir -p build
+	$(CROSSING_SIM) > build/crossings.log 2>&1; \
+	status=$$?; \
+	$(PYTHON) -m pumice_quad.crossings build/crossings.log build/crossings/spec doc/crossings.md \
+	    "$(CROSSING_SIM)" $(CROSSING_BENCHES) || status=1; \
+	exit $$status
 
 # The wake plot of the README, from the records of the last sign-off run
 # (needs matplotlib, which CI does not install).
