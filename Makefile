@@ -5,7 +5,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: test pytest signoff typical bench triode-fit sizing plots clean
+.PHONY: test pytest signoff typical bench triode-fit sizing plots rules clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
@@ -47,6 +47,14 @@ sizing:
 # (needs matplotlib, which CI does not install).
 plots:
 	$(PYTHON) -m pumice_quad.plots build/signoff/mixer/spec doc
+
+# ----------------------------------------------------------------------
+# drawn cells
+# ----------------------------------------------------------------------
+# LU.b and the wide-line spacing rules, measured apart from the kit's deck.
+# A missing GDS fails.
+rules:
+	$(PYTHON) -m pumice_quad.rules build/gds/switch_quad.gds build/gds/lo_driver.gds
 
 clean:
 	rm -rf build

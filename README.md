@@ -138,6 +138,13 @@ A single bench at one corner runs with `make bench BENCH=wake CORNER=ss`. `make 
 switch unit to the kit's triode I-V and rewrites sizing/triode_fit.json, and `make sizing` prints the
 corner table, the width study and the isolation budget.
 
+`make rules` measures two of the kit's rules on build/gds/switch_quad.gds and build/gds/lo_driver.gds
+with the project's own script (pumice_quad/rules.py), apart from the kit's DRC deck. It prints the
+largest distance from any N+ Activ in PWell to a contacted substrate tie against 20 um (LU.b), and the
+smallest space beside a wide line on Metal1 to Metal5 and TopMetal2 against M1.e, M1.f, Mn.e, Mn.f and
+TM2.bR (SG13G2 Layout Rules, Sections 5.16, 5.17, 5.25 and 7.2.2). It fails on any violation and on a
+missing file or layer.
+
 ## 7. Benches and run times
 
 Each bench is a plain ngspice deck in benches/, and the tones are read by a coherent single-bin DFT
@@ -160,7 +167,8 @@ benches, with the machine less idle, took 512 s.
 ## 8. Open items
 
 signoff/pending lists what is not met or not built. The conversion-matrix model bench, the drawn
-switch_quad and lo_driver with their own configurations, the project's own rule checks, the planted
-fault that moves a model figure, the planted layout fault and the runs at the crossings of the
-specification's ranges are not built yet. The RF-to-IF isolation is met with 3.8 dB of margin, short of
-the 6 dB that the budget asks for (design note "LO phase mismatch").
+switch_quad and lo_driver with their own configurations, the planted fault that moves a model figure,
+the planted layout fault and the runs at the crossings of the specification's ranges are not built yet.
+`make rules` is built and tested on small layouts but has not been run on a drawn cell. The RF-to-IF
+isolation is met with 3.8 dB of margin, short of the 6 dB that the budget asks for (design note "LO
+phase mismatch").
