@@ -4,20 +4,26 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest signoff typical bench triode-fit sizing plots clean
+.PHONY: test pytest gds signoff typical bench triode-fit sizing plots layout-png clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
 # ----------------------------------------------------------------------
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells, from the kit's PCells.
+gds:
+	$(KLAYOUT) -r layout/draw_cells.py -rd out=build/gds
+
 # Every configuration runs whole, even after one fails, and the target
 # fails if any did.
-signoff:
+signoff: gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -47,6 +53,10 @@ sizing:
 # (needs matplotlib, which CI does not install).
 plots:
 	$(PYTHON) -m pumice_quad.plots build/signoff/mixer/spec doc
+
+# The layout views of doc/, from the GDS of the last make gds.
+layout-png:
+	$(KLAYOUT) -r layout/plot_cells.py -rd gds=build/gds -rd doc=doc
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ quad bench: mixer_core with replica_bias under an ideal LO drive
 * quad_core.sp   quad gain against the model's drive
 * ----------------------------------------------------------------------
 .include $ROOT/cells/mixer_core.sp
+.include $ROOT/cells/replica_bias.sp
 
 * The LO is a 50 ps trapezoid behind 30 ohm, the drive that the sizing
 * model assumes, so the quad is judged apart from the LO buffer.

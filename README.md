@@ -73,11 +73,14 @@ only pull a gate down. In power-down lod and the gates are held at vss.
 
 ## 4. Results
 
-All figures below come from `signoff run signoff/mixer.toml`, as run by `bash .ci/run` on a clean
-clone of this version, on the schematic netlists with estimated wire loads (no block is drawn yet), at
-the corners of the table in section 5. The isolation rows are
-the worst of 30 fixed-seed mismatch samples at tt. Nothing here comes from an extracted layout or from
-the model.
+The first two tables below come from `signoff run signoff/mixer.toml`, as run by `bash .ci/run` on a
+clean clone of the version before switch_quad and lo_driver were drawn, on the schematic netlists with
+estimated wire loads, at the corners of the table in section 5. The isolation rows are the worst of 30
+fixed-seed mismatch samples at tt. Nothing in them comes from an extracted layout or from the model.
+This version simulates the two drawn cells from their extracted layouts, and its whole mixer run has
+not been made yet. At tt without mismatch it gives a conversion gain of 8.91 dB against 8.86 dB on
+the schematic (`signoff sim signoff/mixer.toml mixer --corner tt --samples 0`, with and without
+`--schematic`).
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
@@ -109,6 +112,26 @@ The plot below shows the wake bench of the same run, frame by frame after the en
 
 ![Conversion gain after the enable edge at tt, ss and ff](doc/wake_gain.png)
 
+switch_quad and lo_driver are drawn by layout/draw_cells.py from the kit's PCells (`make gds`). The
+quad has two rows of 16 units with a dummy at each end of each row, mirrored about the gate channel,
+inside a ptap guard ring. Each switch has four units in each row at places symmetric about the middle,
+so the four switches share one centroid. The driver draws every device as two equal halves, placed p n
+n p in each row. Each cell has a configuration of its own (signoff/switch_quad.toml,
+signoff/lo_driver.toml), and signoff/mixer.toml simulates both from their extracted layouts with
+capacitance only. The table below gives the runs of the two configurations on this version
+(`signoff run`, extracted netlists).
+
+| Cell | DRC | LVS | Wiring | Row | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| switch_quad | no violation | 32 devices, 7 ports match | 121.5 fF | quad gain | at least -4.5 dB | -3.37 dB | -3.33 dB | -3.42 dB |
+| lo_driver | no violation | 6 devices, 8 ports match | 32.3 fF | slowest lod edge | at most 80 ps | 58.2 ps | 77.0 ps | 46.7 ps |
+
+The views below come from `make layout-png`.
+
+![switch_quad layout](doc/switch_quad_layout.png)
+
+![lo_driver layout](doc/lo_driver_layout.png)
+
 ## 5. Corners
 
 The corners below are those of the specification.
@@ -129,8 +152,8 @@ The command below runs the whole mixer at the typical corner and prints its figu
 
     make typical
 
-The command below runs the Python tests, then `signoff run` on every configuration in signoff/, and
-prints signoff/pending. It is the test command of CI.
+The command below runs the Python tests, draws the layouts, then runs `signoff run` on every
+configuration in signoff/, and prints signoff/pending. It is the test command of CI.
 
     make test
 
