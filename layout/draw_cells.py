@@ -63,15 +63,13 @@ class Sheet:
         trans = db.DCplxTrans(1, 0, mirror, x, y)
         self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
 
-    def via_column(self, cut, lower, upper, x, y, count, width_lower=0.21, width_upper=None):
-        """count cuts stacked in y about (x, y), with their metal pads."""
+    def via_column(self, cut, lower, x, y, count, width=0.21):
+        """count cuts stacked in y about (x, y), with the pad below them."""
         span = count * CUT + (count - 1) * CUT_SPACE
         for k in range(count):
             bottom = y - span / 2 + k * (CUT + CUT_SPACE)
             self.box(cut, x - CUT / 2, bottom, x + CUT / 2, bottom + CUT)
-        self.box(lower, x - width_lower / 2, y - span / 2 - ENDCAP, x + width_lower / 2, y + span / 2 + ENDCAP)
-        if width_upper:
-            self.box(upper, x - width_upper / 2, y - span / 2 - ENDCAP, x + width_upper / 2, y + span / 2 + ENDCAP)
+        self.box(lower, x - width / 2, y - span / 2 - ENDCAP, x + width / 2, y + span / 2 + ENDCAP)
 
     def label(self, metal, text, x, y):
         index = self.layout.layer(*PIN[metal])
@@ -127,7 +125,7 @@ def straps(sheet, orders, tracks, x_inner, step, width, ends):
             placed.setdefault(net, x)
             sheet.box(METAL3, x - width / 2, low, x + width / 2, high)
             for y, cuts in tracks[net]:
-                sheet.via_column(VIA2, METAL2, METAL3, x, y, cuts, width_lower=width)
+                sheet.via_column(VIA2, METAL2, x, y, cuts, width=width)
     return placed, low, high
 
 
@@ -213,9 +211,9 @@ def draw_switch_quad(layout):
             source, drain, gate = SWITCHES[QUAD_ROWS[row][column - 1]]
             for net, strip in ((source, SOURCE_X), (drain, DRAIN_X)):
                 local = TRACK_Y[QUAD_TRACKS[row].index(net)]
-                sheet.via_column(VIA1, METAL1, METAL2, x + strip, y_of(row, local), 2)
+                sheet.via_column(VIA1, METAL1, x + strip, y_of(row, local), 2)
             local = UNIT_W + GATE_Y[GATE_TRACKS[row].index(gate)]
-            sheet.via_column(VIA1, METAL1, METAL2, x + GATE_X, y_of(row, local), 1)
+            sheet.via_column(VIA1, METAL1, x + GATE_X, y_of(row, local), 1)
 
         # tracks of this row
         for local, net in zip(TRACK_Y, QUAD_TRACKS[row]):
@@ -293,19 +291,19 @@ def draw_lo_driver(layout):
             sheet.device("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}, x, NMOS_H - CLAMP_H)
             bottom, stub = NMOS_H - CLAMP_H, NMOS_H + CHANNEL_N["pd_i"] + 0.2
         gate_head(sheet, x, NMOS_H, True, stub)
-        sheet.via_column(VIA1, METAL1, METAL2, x + GATE_X, NMOS_H + CHANNEL_N[gate], 1)
+        sheet.via_column(VIA1, METAL1, x + GATE_X, NMOS_H + CHANNEL_N[gate], 1)
         sheet.box(METAL1, x + SOURCE_X - 0.08, vss_y[1] - 0.1, x + SOURCE_X + 0.08, bottom + 0.1)
         sheet.box(METAL1, x + DRAIN_X - 0.08, N_LOD_Y[drain], x + DRAIN_X + 0.08, bottom + 0.1)
-        sheet.via_column(VIA1, METAL1, METAL2, x + DRAIN_X, N_LOD_Y[drain], 3)
+        sheet.via_column(VIA1, METAL1, x + DRAIN_X, N_LOD_Y[drain], 3)
 
     # PMOS row, mirrored so that its gates face the channel
     for column, (_, gate, drain) in enumerate(DRIVER_P):
         x = offset + column * PITCH
         sheet.device("pmos", {"w": "10u", "l": "0.13u", "ng": 1}, x, p_bottom + PMOS_H, True)
         gate_head(sheet, x, p_bottom, False, NMOS_H + N_STUB + 0.4)
-        sheet.via_column(VIA1, METAL1, METAL2, x + GATE_X, NMOS_H + N_STUB + 0.4 + CHANNEL_P[gate], 1)
+        sheet.via_column(VIA1, METAL1, x + GATE_X, NMOS_H + N_STUB + 0.4 + CHANNEL_P[gate], 1)
         sheet.box(METAL1, x + SOURCE_X - 0.08, p_bottom + PMOS_H - 0.1, x + SOURCE_X + 0.08, vdd_y[0] + 0.1)
-        sheet.via_column(VIA1, METAL1, METAL2, x + DRAIN_X, p_bottom + P_LOD_Y[drain], 3)
+        sheet.via_column(VIA1, METAL1, x + DRAIN_X, p_bottom + P_LOD_Y[drain], 3)
 
     # well, taps and rails
     # The PMOS halves stand closer than the pSD space, so one pSD covers them.
@@ -336,7 +334,7 @@ def draw_lo_driver(layout):
         sheet.box(METAL3, x - 0.3, low, x + 0.3, high)
         for name, y, cuts, _ in tracks:
             if name == net:
-                sheet.via_column(VIA2, METAL2, METAL3, x, y, cuts, width_lower=0.6)
+                sheet.via_column(VIA2, METAL2, x, y, cuts, width=0.6)
         sheet.label(METAL3, net, x, high - 0.3)
 
     # ports
