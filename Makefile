@@ -4,20 +4,31 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest signoff typical bench triode-fit sizing plots rules crossings clean
+.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
 # ----------------------------------------------------------------------
-test: pytest signoff
+test: pytest gds rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells, from the kit's PCells.
+gds:
+	$(KLAYOUT) -r layout/draw_cells.py -rd out=build/gds
+
+# LU.b and the wide-line spacing rules, measured apart from the kit's deck.
+# A missing GDS fails.
+rules: gds
+	$(PYTHON) -m pumice_quad.rules build/gds/switch_quad.gds build/gds/lo_driver.gds
+
 # Every configuration runs whole, even after one fails, and the target
 # fails if any did.
-signoff:
+signoff: gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -29,10 +40,10 @@ signoff:
 # ----------------------------------------------------------------------
 # while designing
 # ----------------------------------------------------------------------
-typical:
+typical: gds
 	signoff sim signoff/mixer.toml mixer --corner tt --samples 0
 
-bench:
+bench: gds
 	signoff sim signoff/mixer.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # Refits the switch unit at tt, ss and ff and rewrites sizing/triode_fit.json.
@@ -50,7 +61,7 @@ CROSSING_BENCHES := mixer wake sleep startup selfbias restart
 CROSSING_CORNERS := ss_hot,ff_cold,ff_low,ss_bcs,ff_wcs
 CROSSING_SIM     := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
 
-crossings:
+crossings: gds
 	@mkdir -p build
 	$(CROSSING_SIM) > build/crossings.log 2>&1; \
 	status=$$?; \
@@ -63,13 +74,9 @@ crossings:
 plots:
 	$(PYTHON) -m pumice_quad.plots build/signoff/mixer/spec doc
 
-# ----------------------------------------------------------------------
-# drawn cells
-# ----------------------------------------------------------------------
-# LU.b and the wide-line spacing rules, measured apart from the kit's deck.
-# A missing GDS fails.
-rules:
-	$(PYTHON) -m pumice_quad.rules build/gds/switch_quad.gds build/gds/lo_driver.gds
+# The layout views of doc/, from the GDS of the last make gds.
+layout-png:
+	$(KLAYOUT) -r layout/plot_cells.py -rd gds=build/gds -rd doc=doc
 
 clean:
 	rm -rf build
