@@ -57,7 +57,7 @@ sizing:
 
 # Each bench once at the five crossings of crossings/crossings.toml,
 # outside CI. The record in doc/ is written even when a row is missed.
-CROSSING_BENCHES := mixer wake sleep startup selfbias restart
+CROSSING_BENCHES := mixer wake sleep startup selfbias restart rest
 CROSSING_CORNERS := ss_hot,ff_cold,ff_low,ss_bcs,ff_wcs
 CROSSING_SIM     := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
 

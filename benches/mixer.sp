@@ -20,9 +20,10 @@ vrfn    rfs_n   0       sin(0  2.5m 2.4g 0 0 180)
 rrfp    rfs_p   rf_p    50
 rrfn    rfs_n   rf_n    50
 
-* LO, 300 mV on each antiphase 50 ohm source
-vlop    los_p   0       sin(0  0.3  2.5g 0 0   0)
-vlon    los_n   0       sin(0  0.3  2.5g 0 0 180)
+* LO on each antiphase 50 ohm source, 300 mV unless a row sets lo_amp
+.param lo_amp = 0.3
+vlop    los_p   0       sin(0  {lo_amp}  2.5g 0 0   0)
+vlon    los_n   0       sin(0  {lo_amp}  2.5g 0 0 180)
 rlop    los_p   lo_p    50
 rlon    los_n   lo_n    50
 

@@ -11,29 +11,34 @@
 .subckt lo_phase lo in fb drive en_i vdd vss
 
 * input coupling
-xcin   in    lo    cap_cmim w=12u l=12u                                                                    $ 216 fF, keeps 85 percent of the LO at in
+xcin   in    lo    cap_cmim w=24u l=24u                                                                    $ 0.87 pF, keeps 75 to 88 percent of the LO at in against the wide stage1
 xpre   in    en_i  vdd  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u          $ parks in at vdd in power-down, so the stage wakes from above its trip point
 
-* self-biased first stage
-xn1    stage1 in   foot vss sg13_lv_nmos w=6u  l=0.2u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u         $ above minimum length for gain at ss
-xp1    stage1 in   vdd  vdd sg13_lv_pmos w=12u l=0.2u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u         $ above minimum length for gain at ss
-xfoot  foot  en_i  vss  vss sg13_lv_nmos w=9u  l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u         $ cuts the trip-point current in power-down
-xrf    stage1 fb   vss  rppd w=0.5u l=100u b=0                                                              $ 52 kohm, loop time constant near 13 ns
+* Self-biased first stage. At ss and -40 C both devices sit near threshold
+* at the trip point, so its gain at 2.5 GHz is set by its current against
+* its own drain and the next gate. Four times the width of the first cut
+* raises that gain at ss from 1.7 to 3.3, so that 150 mV on the LO source
+* still swings stage2 through the taper's trip point (design note "LO drive
+* range").
+xn1    stage1 in   foot vss sg13_lv_nmos w=24u l=0.2u  ng=4 as=6.36p  ad=4.56p ps=38.12u pd=25.52u       $ above minimum length for gain at ss, four times the first cut
+xp1    stage1 in   vdd  vdd sg13_lv_pmos w=48u l=0.2u  ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u       $ above minimum length for gain at ss, four times the first cut
+xfoot  foot  en_i  vss  vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p  ad=4.56p ps=38.12u pd=25.52u       $ cuts the trip-point current in power-down, wide so it drops little
+xrf    stage1 fb   vss  rppd w=0.5u l=50u b=0                                                               $ 26 kohm, halved against the larger Cin to keep the wake time
 
 * Skewed second stage. Its NMOS is short and its PMOS long, so its trip point
-* sits 32 to 46 mV above the first stage over the corners. With no LO the first
+* sits 20 to 40 mV above the first stage over the corners. With no LO the first
 * stage rests at its own trip point, so stage2 rests high and lod rests at vdd.
 * The short NMOS keeps the skew flat over corners where a width ratio alone
-* would shrink it to 26 mV at ss.
-xn2    stage2 stage1 vss vss sg13_lv_nmos w=3u  l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u         $ short for a higher threshold, sets the skew
-xp2    stage2 stage1 vdd vdd sg13_lv_pmos w=8u  l=0.2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u        $ fan-out near 1 from stage1
+* would shrink it at ss.
+xn2    stage2 stage1 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u  pd=9.68u       $ short for a higher threshold, sets the skew
+xp2    stage2 stage1 vdd vdd sg13_lv_pmos w=12u  l=0.2u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u      $ 1.5 times the first cut, swings through the taper's trip at ss
 
 * taper
 xn3    drive stage2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u  pd=7.68u         $ drives the lo_driver gates
 xp3    drive stage2 vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u        $ ratio 2.7 restores the duty lost in stage2
 
 * estimated wire load
-cwin   in    vss 2f
+cwin   in    vss 4f                 $ the longer route to the larger Cin
 cwdrv  drive vss 4f
 
 .ends lo_phase

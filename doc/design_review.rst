@@ -117,3 +117,54 @@ A second reading of the plan gave three more cases, listed below with what was d
      - A bench with supply and enable static forces the reference into its zero-current state, releases
        it and requires the normal tail current.
      - restart bench with the reference_restart row
+
+3. Review of the first cut
+--------------------------
+
+The landed first cut was run at conditions that its benches did not cover, on the schematic. The table
+below lists each fault that was shown, with its fix and the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With 200 mV on each LO source at ss the LO chain never toggles (gate LO 7 mV, gain -18 dB).
+     - blocks the main function on a weaker LO
+     - The first LO stage is four times wider, with a 0.87 pF input capacitor and a 26 kohm feedback
+       resistor, and the second stage 1.5 times wider, which doubles the first stage's gain at ss. The
+       chain toggles from 120 mV at ss, and the gain at 150 mV is 7.46 dB there, for up to 0.5 mW more
+       supply power at tt (design note "LO drive range").
+     - gain_lo_range row at 150 mV and 600 mV on each LO source, tt, ss and ff; lo_rest_state row from
+       the rest bench at 30 samples at tt, ss and ff
+   * - F2
+     - The worst RF-to-IF isolation of 30 samples is 33.8 dB at tt and 32.3 dB at ss, short of the 6 dB
+       margin of the isolation budget. The LO duty and phase mismatch of the two buffer phases leaks
+       the RF through the quad.
+     - eats the isolation margin
+     - Two antiphase MIMs across the IF outputs move the output pole to about 250 MHz, which holds the
+       2.4 GHz leak 6 to 7 dB lower for 0.4 to 1.1 dB of gain (design note "RF-to-IF isolation margin").
+     - lo_if_isolation_margin and rf_if_isolation_margin rows at 36 dB, 30 samples at tt, ss and ff
+   * - F3
+     - The wake, sleep, start-up, restart and self-bias benches were never run at the crossings of the
+       specified ranges.
+     - unknown until run
+     - `make crossings` runs every bench at five crossings and writes doc/crossings.md, misses included.
+     - doc/crossings.md
+   * - F4
+     - The gain sigma over 30 samples is 0.88 dB at ss, with a worst sample 2.35 dB under the matched
+       gain, and follows the IF amplifier's bias current.
+     - eats the gain margin
+     - The beta multiplier runs four unit instances in parallel and the tail diode has eight fingers
+       (design note "IF amplifier bias mismatch").
+     - gain_mismatch row at 30 samples at tt, ss and ff; sigma in the README
+   * - F5
+     - pumice_quad/budget.py and pumice_quad/sizing.py import each other.
+     - minor
+     - The width study, which needs both, moved to pumice_quad/widths.py.
+     - code read
