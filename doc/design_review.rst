@@ -138,8 +138,9 @@ below lists each fault that was shown, with its fix and the row or run that now 
      - blocks the main function on a weaker LO
      - The first LO stage is four times wider, with a 0.87 pF input capacitor and a 26 kohm feedback
        resistor, and the second stage 1.5 times wider, which doubles the first stage's gain at ss. The
-       chain toggles from 120 mV at ss, and the gain at 150 mV is 7.46 dB there, for up to 0.5 mW more
-       supply power at tt (design note "LO drive range").
+       chain toggles from 120 mV at ss, and the gain at 150 mV is 7.46 dB there. The price is 0.65 mW
+       of supply power at tt with 300 mV of LO (4.61 against 3.95 mW) and 1.0 mW with 150 mV (design
+       note "LO drive range").
      - gain_lo_range row at 150 mV and 600 mV on each LO source, tt, ss and ff; lo_rest_state row from
        the rest bench at 30 samples at tt, ss and ff
    * - F2

@@ -34,7 +34,7 @@ The chain alone at ss now toggles fully from 120 mV on the source (lod 1.15 V pe
 | tt | 8.16 / 8.16 / 8.14 dB | 4.92 / 4.80 / 4.42 mW |
 | ff | 8.24 / 8.24 / 8.24 dB | 8.16 / 7.89 / 6.49 mW |
 
-The price is supply power: the wider first stages draw their trip-point current from the supply, which is largest at ff and at the low end of the LO range, where the stages spend most time near their trip points. The other benches on the schematic still meet their rows: wake 67.5 / 42.5 / 30 ns at ss / tt / ff, gate_peak_wake 1.128 V, gate_peak_late_lo 1.129 V, start-up gain no lower than 7.40 dB, self-bias phase margin 84.9 / 88.3 / 88.7 degrees, sleep current 0.71 uA at ff, and a tail current of 482 / 802 / 1216 uA within 130 / 90 / 54 ns after restart.
+The price is supply power. At tt with 300 mV of LO the mixer draws 4.61 mW against 3.95 mW with the first cut's buffer and the same IF amplifier and filter (two hand runs of `signoff sim` of the mixer bench on the schematic, one with the earlier lo_buffer subcircuit put back), and at 150 mV 4.92 against 3.92 mW: the wider first stages draw their trip-point current from the supply, which is largest at ff and at the low end of the LO range, where the stages spend most time near their trip points. The other benches on the schematic still meet their rows: wake 67.5 / 42.5 / 30 ns at ss / tt / ff, gate_peak_wake 1.128 V, gate_peak_late_lo 1.129 V, start-up gain no lower than 7.40 dB, self-bias phase margin 84.9 / 88.3 / 88.7 degrees, sleep current 0.71 uA at ff, and a tail current of 482 / 802 / 1216 uA within 130 / 90 / 54 ns after restart.
 
 ## 4. Rows
 
