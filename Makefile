@@ -7,7 +7,7 @@ CORNER   ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings clean
+.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings mismatch clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
@@ -68,6 +68,11 @@ crossings: gds
 	$(PYTHON) -m pumice_quad.crossings build/crossings.log build/crossings/spec doc/crossings.md \
 	    "$(CROSSING_SIM)" $(CROSSING_BENCHES) || status=1; \
 	exit $$status
+
+# Lowest, mean, sigma and highest of the mixer bench's figures over the
+# mismatch samples of the last sign-off run, at each corner.
+mismatch:
+	$(PYTHON) -m pumice_quad.mismatch build/signoff/mixer/spec mixer cg_db rf_if_db lo_if_db power_mw
 
 # The wake plot of the README, from the records of the last sign-off run
 # (needs matplotlib, which CI does not install).
