@@ -137,6 +137,13 @@ def straps(sheet, orders, tracks, x_inner, step, width, ends):
 # at positions symmetric about the centre, so the four switches share one
 # centroid. Every unit has its source on the left, its drain on the right
 # and the same gate stub, so only the via positions tell the switches apart.
+#
+# The drain strip of each unit faces the source strip of the next. In a
+# row that reads the same both ways, the pairs of two different switches
+# cancel in the differential RF coupled into the IF, and only pairs of a
+# switch beside itself are left: m1 or m4 beside itself couples +1, m2 or
+# m3 -1. The first row has two m3 pairs and one m1 pair (-1), the second
+# two m1 pairs and one m3 pair (+1), so the quad as a whole couples none.
 
 SWITCHES = {
     "m1": ("src_p", "ifq_p", "g_p"),
@@ -146,18 +153,20 @@ SWITCHES = {
 }
 QUAD_ROWS = [
     ["m1", "m2", "m4", "m3", "m3", "m4", "m2", "m1"] * 2,
-    ["m4", "m3", "m1", "m2", "m2", "m1", "m3", "m4"] * 2,
+    ["m3", "m4", "m2", "m1", "m1", "m2", "m4", "m3"] * 2,
 ]
 UNIT_W = 5.0
 
-# Metal2 tracks over each row, counted from the row's outer edge. Each IF
-# track lies beside both source tracks equally often over the two rows, so
-# the tracks couple no differential RF into the IF.
+# Metal2 tracks over each row, counted from the row's outer edge. Both IF
+# tracks lie between a src_p and a src_n track in each row, so they see the
+# same load and couple no differential RF into the IF, and a source track,
+# not an IF track, lies next to the gate channel. The source net with two
+# tracks alternates between the rows.
 QUAD_TRACKS = [
-    ["src_p", "ifq_p", "src_n", "ifq_n"],
-    ["src_n", "ifq_p", "src_p", "ifq_n"],
+    ["src_n", "ifq_p", "src_p", "ifq_n", "src_n"],
+    ["src_p", "ifq_p", "src_n", "ifq_n", "src_p"],
 ]
-TRACK_Y = [0.7, 1.9, 3.1, 4.3]
+TRACK_Y = [0.5, 1.5, 2.5, 3.5, 4.5]
 TRACK_W = 0.7
 
 # Gate tracks, near and far from each row. Every stub crosses both, so
@@ -210,8 +219,9 @@ def draw_switch_quad(layout):
                 continue
             source, drain, gate = SWITCHES[QUAD_ROWS[row][column - 1]]
             for net, strip in ((source, SOURCE_X), (drain, DRAIN_X)):
-                local = TRACK_Y[QUAD_TRACKS[row].index(net)]
-                sheet.via_column(VIA1, METAL1, x + strip, y_of(row, local), 2)
+                for local, name in zip(TRACK_Y, QUAD_TRACKS[row]):
+                    if name == net:
+                        sheet.via_column(VIA1, METAL1, x + strip, y_of(row, local), 2)
             local = UNIT_W + GATE_Y[GATE_TRACKS[row].index(gate)]
             sheet.via_column(VIA1, METAL1, x + GATE_X, y_of(row, local), 1)
 
@@ -253,14 +263,17 @@ NMOS_H = 4.0
 CLAMP_H = 0.5
 PMOS_H = 10.0
 
-# Metal2 tracks: lod over each row, then in_p, pd_i and in_n in the channel
-# on the NMOS side, and in_p and in_n again on the PMOS side. pd_i lies
-# between the two inputs so that it loads them alike.
+# Metal2 tracks: lod over each row, then in_n, pd_i and in_p in the channel
+# on the NMOS side, and in_n and in_p again on the PMOS side. pd_i lies
+# between the two inputs so that it loads them alike. lod_n lies at the
+# channel edge of the NMOS row and lod_p at that of the PMOS row, so each
+# channel track next to a row is the input of the lod track beside it, and
+# neither input couples to the opposite output more than the other.
 N_LOD_Y = {"lod_p": 0.65, "lod_n": 3.35}
-P_LOD_Y = {"lod_p": 2.0, "lod_n": 8.0}
+P_LOD_Y = {"lod_p": 0.65, "lod_n": PMOS_H + 1.0 - 1.25}
 LOD_W = 1.1
-CHANNEL_N = {"in_p": 0.95, "pd_i": 1.85, "in_n": 2.75}
-CHANNEL_P = {"in_p": 0.75, "in_n": 2.25}
+CHANNEL_N = {"in_n": 0.95, "pd_i": 1.85, "in_p": 2.75}
+CHANNEL_P = {"in_n": 0.75, "in_p": 2.25}
 CHANNEL_W = 0.5
 N_STUB = 3.0
 P_STUB = 3.0
