@@ -156,6 +156,8 @@ below lists each fault that was shown, with its fix and the row or run that now 
        specified ranges.
      - unknown until run
      - `make crossings` runs every bench at five crossings and writes doc/crossings.md, misses included.
+       Its run on the extracted quad and driver met every row at all five crossings, so no block
+       needed a mend there.
      - doc/crossings.md
    * - F4
      - The gain sigma over 30 samples is 0.88 dB at ss, with a worst sample 2.35 dB under the matched

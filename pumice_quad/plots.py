@@ -5,7 +5,8 @@
 
     python3 -m pumice_quad.plots RUN_SPEC_FOLDER OUTPUT_FOLDER
 
-RUN_SPEC_FOLDER is build/signoff/mixer/spec of a finished run.
+RUN_SPEC_FOLDER is build/signoff/mixer/spec of a finished sign-off run, which
+simulates switch_quad and lo_driver from their extracted layouts.
 """
 
 import sys
@@ -34,7 +35,7 @@ def wake_plot(spec, output):
     axes.set_ylim(-10, 12)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower right")
-    axes.set_title("Wake-up from power-down, schematic, dotted: settled - 1 dB", fontsize=9)
+    axes.set_title("Wake-up from power-down, quad and LO driver extracted, dotted: settled - 1 dB", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "wake_gain.png")
 

@@ -73,58 +73,99 @@ only pull a gate down. In power-down lod and the gates are held at vss.
 
 ## 4. Results
 
-The first two tables below come from `signoff run signoff/mixer.toml`, as run by `bash .ci/run` on a
-clean clone of the version before switch_quad and lo_driver were drawn, on the schematic netlists with
-estimated wire loads, at the corners of the table in section 5. The isolation rows are the worst of 30
-fixed-seed mismatch samples at tt. Nothing in them comes from an extracted layout or from the model.
-This version simulates the two drawn cells from their extracted layouts, and its whole mixer run has
-not been made yet. At tt without mismatch it gives a conversion gain of 8.91 dB against 8.86 dB on
-the schematic (`signoff sim signoff/mixer.toml mixer --corner tt --samples 0`, with and without
-`--schematic`).
+The tables below set two runs of this version side by side, each with the rows, corners and 30
+fixed-seed mismatch samples of signoff/mixer.toml, at the corners of the table in section 5:
+
+- extracted: `signoff run signoff/mixer.toml`, with switch_quad and lo_driver simulated from their
+  layouts extracted by Magic (capacitance only) and the other blocks from their schematics;
+- schematic: `signoff sim signoff/mixer.toml mixer wake sleep startup selfbias restart rest
+  --schematic`, with every block from its schematic.
+
+Each cell gives the schematic figure, then the extracted one. The sign-off report labels every row
+of the mixer "met on the schematic", because if_amp, replica_bias and power_down have no layout; the
+netlist of each run (cells.spice in its folder) holds the two extracted cells, with the 32 switch
+units and 4 dummies of the quad as 36 separate instances and no `m=`. The selfbias and restart benches
+use no drawn cell, so both of their columns are the same simulation. Nothing here comes from the
+model, which is not built.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| conversion gain | at least 4 dB | 8.86 dB | 8.59 dB | 8.64 dB |
-| gain spread over the corners | at most 3 dB (stretch 2 dB) | 0.26 dB | | |
-| LO-to-IF isolation, worst of 30 | at least 30 dB | 65.5 dB | | |
-| RF-to-IF isolation, worst of 30 | at least 30 dB | 33.8 dB | | |
-| wake-up to within 1 dB of the settled gain | at most 300 ns | 42.5 ns | 65 ns | 30 ns |
-| active power | at most 10 mW | 3.67 mW | | |
-| power-down current | at most 5 uA | | | 0.49 uA |
-| gain after a 1 us supply ramp | at least 4 dB | 8.84 dB | 8.62 dB | 8.66 dB |
-| self-bias loop phase margin | at least 45 deg | 78.3 deg | 72.2 deg | 80.0 deg |
+| conversion gain | at least 4 dB | 8.15 / 8.24 dB | 7.42 / 7.52 dB | 8.24 / 8.32 dB |
+| gain spread over the corners | at most 3 dB (stretch 2 dB) | 0.82 / 0.80 dB | | |
+| LO-to-IF isolation, worst of 30 | at least 30 dB | 70.6 / 65.7 dB | | |
+| RF-to-IF isolation, worst of 30 | at least 30 dB | 43.7 / 44.8 dB | | |
+| wake-up to within 1 dB of the settled gain | at most 300 ns | 42.5 / 42.5 ns | 67.5 / 65.0 ns | 30 / 30 ns |
+| active power | at most 10 mW | 4.61 / 4.72 mW | | |
+| power-down current | at most 5 uA | | | 0.71 / 0.71 uA |
+| gain after a 1 us supply ramp | at least 4 dB | 8.14 / 8.24 dB | 7.40 / 7.50 dB | 8.26 / 8.35 dB |
+| self-bias loop phase margin | at least 45 deg | 88.3 deg | 84.9 deg | 88.7 deg |
 | model against transistors | within 1 dB | not built | not built | not built |
 | noise figure, DSB, model estimate (stretch) | at most 12 dB | not built | not built | not built |
 
 The project adds the rows below to the specification's. The quad gates must stay under the highest
-supply through every wake and when the LO arrives after enable, and the IF amplifier's reference must
-restart by itself from its zero-current state with supply and enable static.
+supply through every wake and when the LO arrives after enable; the IF amplifier's reference must
+restart by itself from its zero-current state with supply and enable static; the gain must hold with
+150 mV and 600 mV on each LO source, and with enable high and no LO both lod outputs must rest high;
+and the isolation and gain must hold at the worst of 30 samples at every corner, the isolation with
+the 6 dB of margin that the project's isolation budget asks for.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| gate peak, power-down to wake | at most 1.32 V | 1.083 V | 1.101 V | 1.033 V |
-| gate peak, supply ramp and late LO | at most 1.32 V | 1.082 V | 1.100 V | 1.032 V |
-| tail current after a forced dead start | at least 400 uA | 805 uA | 485 uA | 1221 uA |
-| restart time of the reference | at most 250 ns | 83 ns | 122 ns | 47 ns |
+| gate peak, power-down to wake | at most 1.32 V | 1.092 / 1.076 V | 1.128 / 1.104 V | 1.041 / 1.027 V |
+| gate peak, supply ramp and late LO | at most 1.32 V | 1.092 / 1.076 V | 1.129 / 1.104 V | 1.041 / 1.027 V |
+| tail current after a forced dead start | at least 400 uA | 802 uA | 482 uA | 1216 uA |
+| restart time of the reference | at most 250 ns | 90 ns | 130 ns | 54 ns |
+| gain, 150 mV on each LO source | at least 4 dB | 8.16 / 8.24 dB | 7.46 / 7.53 dB | 8.24 / 8.32 dB |
+| gain, 600 mV on each LO source | at least 4 dB | 8.14 / 8.23 dB | 7.40 / 7.51 dB | 8.24 / 8.33 dB |
+| lower lod output with no LO, worst of 30 | at least 1 V | 1.20 / 1.20 V | 1.08 / 1.08 V | 1.32 / 1.32 V |
+| LO-to-IF isolation, worst of 30 | at least 36 dB | 70.6 / 65.7 dB | 74.7 / 69.2 dB | 67.2 / 63.3 dB |
+| RF-to-IF isolation, worst of 30 | at least 36 dB | 43.7 / 44.8 dB | 45.0 / 44.3 dB | 44.1 / 45.7 dB |
+| conversion gain, worst of 30 | at least 4 dB | 7.78 / 7.83 dB | 6.70 / 6.70 dB | 8.12 / 8.19 dB |
 
-The plot below shows the wake bench of the same run, frame by frame after the enable edge, with the
-1 dB band under the gain of the settled run of each corner (schematic, `make plots`).
+The only row that moves by more than 0.5 dB between the two columns is the LO-to-IF isolation, by
+3.9 to 5.5 dB at its worst sample; the design note "Isolation on the extracted quad and driver" gives
+the cause and the layout changes that brought the matched isolation from 85.3 dB back to 105.4 dB at
+tt.
+
+The table below gives the spread of the conversion gain over the 30 samples of the same runs (`make
+mismatch` reads the extracted run's records; `python3 -m pumice_quad.mismatch SPEC_FOLDER mixer`
+reads either). The sigma is under 0.5 dB at every corner, and the gain follows the supply power, that
+is the IF amplifier's bias, most at ss (design note "IF amplifier bias mismatch").
+
+| Corner | Gain sigma, schematic | Gain sigma, extracted | Lowest / mean gain, extracted | Power sigma, extracted |
+| --- | --- | --- | --- | --- |
+| tt | 0.195 dB | 0.178 dB | 7.83 / 8.23 dB | 0.058 mW |
+| ss | 0.368 dB | 0.350 dB | 6.70 / 7.50 dB | 0.047 mW |
+| ff | 0.051 dB | 0.044 dB | 8.19 / 8.30 dB | 0.073 mW |
+
+The crossings of the specified ranges (slow and hot at low supply, fast and cold at high supply, fast
+and hot at low supply, and the two process corners with the opposite passives) are run outside CI by
+`make crossings`, on the extracted cells without mismatch; doc/crossings.md holds its record, in which
+every row is met at all five.
+
+The plot below shows the wake bench of the extracted run, frame by frame after the enable edge, with
+the 1 dB band under the gain of the settled run of each corner (`make plots`, which needs matplotlib).
 
 ![Conversion gain after the enable edge at tt, ss and ff](doc/wake_gain.png)
 
 switch_quad and lo_driver are drawn by layout/draw_cells.py from the kit's PCells (`make gds`). The
 quad has two rows of 16 units with a dummy at each end of each row, mirrored about the gate channel,
 inside a ptap guard ring. Each switch has four units in each row at places symmetric about the middle,
-so the four switches share one centroid. The driver draws every device as two equal halves, placed p n
-n p in each row. Each cell has a configuration of its own (signoff/switch_quad.toml,
-signoff/lo_driver.toml), and signoff/mixer.toml simulates both from their extracted layouts with
-capacitance only. The table below gives the runs of the two configurations on this version
-(`signoff run`, extracted netlists).
+so the four switches share one centroid, and the order of the units and of the Metal2 tracks cancels
+the differential RF and LO coupled into the IF nodes. The driver draws every device as two equal
+halves, placed p n n p in each row. Each cell has a configuration of its own (signoff/switch_quad.toml,
+signoff/lo_driver.toml). The table below gives their runs on this version (`signoff run`, extracted
+netlists, without mismatch).
 
 | Cell | DRC | LVS | Wiring | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| switch_quad | no violation | 32 devices, 7 ports match | 121.5 fF | quad gain | at least -4.5 dB | -3.37 dB | -3.33 dB | -3.42 dB |
-| lo_driver | no violation | 6 devices, 8 ports match | 32.3 fF | slowest lod edge | at most 80 ps | 58.2 ps | 77.0 ps | 46.7 ps |
+| switch_quad | no violation | 32 devices and 7 ports match | 152.3 fF | quad gain | at least -4.5 dB | -3.35 dB | -3.31 dB | -3.41 dB |
+| lo_driver | no violation | 6 devices and 8 ports match | 33.0 fF | slowest lod edge | at most 80 ps | 58.6 ps | 77.5 ps | 47.0 ps |
+
+`make rules` measured LU.b and the wide-line spacing rules on both drawn cells with the project's own
+script on this version: the farthest N+ Activ from a substrate tie is 6.0 um in switch_quad and 4.6 um
+in lo_driver (at most 20 um), the smallest Metal2 space beside a line wider than 0.39 um is 0.30 um
+and 0.40 um (at least 0.24 um), and no line on any metal is wide enough for M1.f, Mn.f or TM2.bR.
 
 The views below come from `make layout-png`.
 
@@ -159,7 +200,11 @@ configuration in signoff/, and prints signoff/pending. It is the test command of
 
 A single bench at one corner runs with `make bench BENCH=wake CORNER=ss`. `make triode-fit` refits the
 switch unit to the kit's triode I-V and rewrites sizing/triode_fit.json, and `make sizing` prints the
-corner table, the width study and the isolation budget.
+corner table, the width study and the isolation budget. `make mismatch` prints the lowest, mean,
+sigma and highest of the mixer bench's figures over the mismatch samples of the last sign-off run.
+`make crossings` runs every bench at the five crossings of crossings/crossings.toml, outside CI, and
+rewrites doc/crossings.md. `make plots` (which needs matplotlib) and `make layout-png` redraw the PNGs
+of doc/ from the last sign-off run and the last `make gds`.
 
 `make rules` measures two of the kit's rules on build/gds/switch_quad.gds and build/gds/lo_driver.gds
 with the project's own script (pumice_quad/rules.py), apart from the kit's DRC deck. It prints the
@@ -171,27 +216,35 @@ missing file or layer.
 ## 7. Benches and run times
 
 Each bench is a plain ngspice deck in benches/, and the tones are read by a coherent single-bin DFT
-over whole 10 ns frames (pumice_quad/fft.py). The table below gives the time of one run of each bench
-at tt, single-threaded, measured with `signoff sim` on this machine.
+over whole 10 ns frames (pumice_quad/fft.py). The table below gives the CPU time of one run of each
+bench at tt, single-threaded, measured with `signoff sim` on this machine: the mixer and rest benches
+on this version, with the drawn cells extracted (the mixer bench three runs at once, with its two LO
+settings, divided by three), the others on the first cut, on the schematic.
 
 | Bench | Figures | CPU time a run |
 | --- | --- | --- |
-| mixer | cg_db, lo_if_db, rf_if_db, power_mw, lo_gate_mv, gate_peak_v | 38 s |
+| mixer | cg_db, lo_if_db, rf_if_db, power_mw, lo_gate_mv, gate_peak_v | 44 s |
 | wake | wake_ns, settled_cg_db, final_cg_db, gate_peak_v | 210 s |
 | sleep | pd_ua | 13 s |
 | startup | cg_db, lo_gate_mv, gate_peak_v | 53 s |
 | selfbias | pm_deg, ugf_mhz, loop_gain_db | 1 s |
 | restart | tail_ua, restart_ns | 5 s |
+| rest | lod_p, lod_n, lod_min (an operating point) | 2 s |
 
-On this machine's 8 cores the whole `bash .ci/run` took 405 s of wall time, of which the spec check
-of `signoff run signoff/mixer.toml` took 396 s and the planted fault 3 s. An earlier run of the same
-benches, with the machine less idle, took 512 s.
+The extracted run of section 4 took 702 s of wall time for `signoff run signoff/mixer.toml` on the
+8 cores, of which the spec check took 699 s; the schematic run took 680 s.
 
 ## 8. Open items
 
-signoff/pending lists what is not met or not built. The conversion-matrix model bench, the drawn
-switch_quad and lo_driver with their own configurations, the planted fault that moves a model figure,
-the planted layout fault and the runs at the crossings of the specification's ranges are not built yet.
-`make rules` is built and tested on small layouts but has not been run on a drawn cell. The RF-to-IF
-isolation is met with 3.8 dB of margin, short of the 6 dB that the budget asks for (design note "LO
-phase mismatch").
+signoff/pending lists what is not met or not built, and holds only the parts of the specification
+that remain: the conversion-matrix model bench, so that the locked row model_gain_error has no figure
+and the noise_figure stretch row is unmeasured; the planted circuit fault that moves a figure of the
+model; and the datasheet. Every other row of the specification and every row of the project's own is
+met in the extracted run of section 4, at tt, ss and ff. The planted faults that exist (the start-up
+kick of the IF amplifier's reference miswired, and a quad drain tied to the wrong IF net in the layout
+script) are caught by the reference_restart row and by the lvs check of switch_quad.
+
+Not run or not checked: antenna rules, density rules and wire resistance (the sign-off extracts
+capacitance only); if_amp, replica_bias and power_down are not drawn, so every row of the mixer
+simulates them from their schematics; mismatch is not simulated in the configurations of the two
+drawn cells, and the crossings run without it.

@@ -22,56 +22,56 @@ The table below gives every row of the mixer configuration whose bench ran, at e
 
 | Row | Crossing | Value | Unit | Status |
 | --- | --- | --- | --- | --- |
-| gain_typical | ss_hot | 6.97531 | dB | met |
-| gain_typical | ff_cold | 9.38521 | dB | met |
-| gain_typical | ff_low | 7.37146 | dB | met |
-| gain_typical | ss_bcs | 7.4381 | dB | met |
-| gain_typical | ff_wcs | 8.52297 | dB | met |
-| conversion_gain | ss_hot | 6.97531 | dB | met |
-| conversion_gain | ff_cold | 9.38521 | dB | met |
-| conversion_gain | ff_low | 7.37146 | dB | met |
-| conversion_gain | ss_bcs | 7.4381 | dB | met |
-| conversion_gain | ff_wcs | 8.52297 | dB | met |
-| gain_highest | ss_hot | 6.97531 | dB | met |
-| gain_highest | ff_cold | 9.38521 | dB | met |
-| gain_highest | ff_low | 7.37146 | dB | met |
-| gain_highest | ss_bcs | 7.4381 | dB | met |
-| gain_highest | ff_wcs | 8.52297 | dB | met |
+| gain_typical | ss_hot | 7.00155 | dB | met |
+| gain_typical | ff_cold | 9.39368 | dB | met |
+| gain_typical | ff_low | 7.38525 | dB | met |
+| gain_typical | ss_bcs | 7.45405 | dB | met |
+| gain_typical | ff_wcs | 8.53841 | dB | met |
+| conversion_gain | ss_hot | 7.00155 | dB | met |
+| conversion_gain | ff_cold | 9.39368 | dB | met |
+| conversion_gain | ff_low | 7.38525 | dB | met |
+| conversion_gain | ss_bcs | 7.45405 | dB | met |
+| conversion_gain | ff_wcs | 8.53841 | dB | met |
+| gain_highest | ss_hot | 7.00155 | dB | met |
+| gain_highest | ff_cold | 9.39368 | dB | met |
+| gain_highest | ff_low | 7.38525 | dB | met |
+| gain_highest | ss_bcs | 7.45405 | dB | met |
+| gain_highest | ff_wcs | 8.53841 | dB | met |
 | wake_up | ss_hot | 52.5 | ns | met |
 | wake_up | ff_cold | 35.0 | ns | met |
 | wake_up | ff_low | 32.5 | ns | met |
 | wake_up | ss_bcs | 40.0 | ns | met |
 | wake_up | ff_wcs | 50.0 | ns | met |
-| active_power | ss_hot | 3.36363 | mW | met |
-| active_power | ff_cold | 6.68958 | mW | met |
-| active_power | ff_low | 4.34988 | mW | met |
-| active_power | ss_bcs | 3.31595 | mW | met |
-| active_power | ff_wcs | 7.05888 | mW | met |
-| power_down_current | ss_hot | 0.02582757 | uA | met |
-| power_down_current | ff_cold | 0.01615077 | uA | met |
+| active_power | ss_hot | 3.37225 | mW | met |
+| active_power | ff_cold | 6.70979 | mW | met |
+| active_power | ff_low | 4.36294 | mW | met |
+| active_power | ss_bcs | 3.32613 | mW | met |
+| active_power | ff_wcs | 7.07926 | mW | met |
+| power_down_current | ss_hot | 0.02582753 | uA | met |
+| power_down_current | ff_cold | 0.01615074 | uA | met |
 | power_down_current | ff_low | 0.6076741 | uA | met |
-| power_down_current | ss_bcs | -0.004640886 | uA | met |
+| power_down_current | ss_bcs | -0.004640936 | uA | met |
 | power_down_current | ff_wcs | 0.7009629 | uA | met |
-| startup_gain | ss_hot | 7.0145 | dB | met |
-| startup_gain | ff_cold | 9.38243 | dB | met |
-| startup_gain | ff_low | 7.38017 | dB | met |
-| startup_gain | ss_bcs | 7.45257 | dB | met |
-| startup_gain | ff_wcs | 8.57526 | dB | met |
+| startup_gain | ss_hot | 7.03698 | dB | met |
+| startup_gain | ff_cold | 9.39345 | dB | met |
+| startup_gain | ff_low | 7.39532 | dB | met |
+| startup_gain | ss_bcs | 7.46822 | dB | met |
+| startup_gain | ff_wcs | 8.59452 | dB | met |
 | selfbias_margin | ss_hot | 87.17399 | deg | met |
 | selfbias_margin | ff_cold | 89.11749 | deg | met |
 | selfbias_margin | ff_low | 88.3106 | deg | met |
 | selfbias_margin | ss_bcs | 83.38311 | deg | met |
 | selfbias_margin | ff_wcs | 89.62309 | deg | met |
-| gate_peak_wake | ss_hot | 1.048511 | V | met |
-| gate_peak_wake | ff_cold | 1.086306 | V | met |
-| gate_peak_wake | ff_low | 0.9326047 | V | met |
-| gate_peak_wake | ss_bcs | 1.084737 | V | met |
-| gate_peak_wake | ff_wcs | 1.069547 | V | met |
-| gate_peak_late_lo | ss_hot | 1.048149 | V | met |
-| gate_peak_late_lo | ff_cold | 1.08605 | V | met |
-| gate_peak_late_lo | ff_low | 0.9322934 | V | met |
-| gate_peak_late_lo | ss_bcs | 1.084899 | V | met |
-| gate_peak_late_lo | ff_wcs | 1.05274 | V | met |
+| gate_peak_wake | ss_hot | 1.048185 | V | met |
+| gate_peak_wake | ff_cold | 1.08707 | V | met |
+| gate_peak_wake | ff_low | 0.9332438 | V | met |
+| gate_peak_wake | ss_bcs | 1.084775 | V | met |
+| gate_peak_wake | ff_wcs | 1.068584 | V | met |
+| gate_peak_late_lo | ss_hot | 1.047849 | V | met |
+| gate_peak_late_lo | ff_cold | 1.086994 | V | met |
+| gate_peak_late_lo | ff_low | 0.9330027 | V | met |
+| gate_peak_late_lo | ss_bcs | 1.084873 | V | met |
+| gate_peak_late_lo | ff_wcs | 1.053606 | V | met |
 | reference_restart | ss_hot | 610.8672 | uA | met |
 | reference_restart | ff_cold | 1002.287 | uA | met |
 | reference_restart | ff_low | 973.1625 | uA | met |
@@ -82,16 +82,16 @@ The table below gives every row of the mixer configuration whose bench ran, at e
 | reference_restart_time | ff_low | 56.2384 | ns | met |
 | reference_restart_time | ss_bcs | 75.5676 | ns | met |
 | reference_restart_time | ff_wcs | 92.8832 | ns | met |
-| gain_lo_range | ss_hot lo_amp=0.15 | 6.97064 | dB | met |
-| gain_lo_range | ss_hot lo_amp=0.6 | 6.98293 | dB | met |
-| gain_lo_range | ff_cold lo_amp=0.15 | 9.38953 | dB | met |
-| gain_lo_range | ff_cold lo_amp=0.6 | 9.38232 | dB | met |
-| gain_lo_range | ff_low lo_amp=0.15 | 7.36844 | dB | met |
-| gain_lo_range | ff_low lo_amp=0.6 | 7.378 | dB | met |
-| gain_lo_range | ss_bcs lo_amp=0.15 | 7.46451 | dB | met |
-| gain_lo_range | ss_bcs lo_amp=0.6 | 7.43533 | dB | met |
-| gain_lo_range | ff_wcs lo_amp=0.15 | 8.52727 | dB | met |
-| gain_lo_range | ff_wcs lo_amp=0.6 | 8.52189 | dB | met |
+| gain_lo_range | ss_hot lo_amp=0.15 | 6.99553 | dB | met |
+| gain_lo_range | ss_hot lo_amp=0.6 | 7.00912 | dB | met |
+| gain_lo_range | ff_cold lo_amp=0.15 | 9.39922 | dB | met |
+| gain_lo_range | ff_cold lo_amp=0.6 | 9.39122 | dB | met |
+| gain_lo_range | ff_low lo_amp=0.15 | 7.38136 | dB | met |
+| gain_lo_range | ff_low lo_amp=0.6 | 7.39349 | dB | met |
+| gain_lo_range | ss_bcs lo_amp=0.15 | 7.47517 | dB | met |
+| gain_lo_range | ss_bcs lo_amp=0.6 | 7.45193 | dB | met |
+| gain_lo_range | ff_wcs lo_amp=0.15 | 8.54551 | dB | met |
+| gain_lo_range | ff_wcs lo_amp=0.6 | 8.53702 | dB | met |
 
 ## 3. Figures
 
@@ -101,31 +101,31 @@ The table below gives every figure that each bench printed. A bench with no figu
 
 | Crossing | Figures |
 | --- | --- |
-| ss_hot | gate_p = 1.0484, gate_n = 1.0484, gate_peak_v = 1.0484, cg_db = 6.9753, lo_if_db = 86.374, rf_if_db = 64.068, lo_gate_mv = 452.45, power_mw = 3.3636 |
-| ss_hot lo_amp=0.15 | gate_p = 1.0372, gate_n = 1.0369, gate_peak_v = 1.0372, cg_db = 6.9706, lo_if_db = 86.853, rf_if_db = 63.828, lo_gate_mv = 454.11, power_mw = 3.3732 |
-| ss_hot lo_amp=0.6 | gate_p = 1.0572, gate_n = 1.0574, gate_peak_v = 1.0574, cg_db = 6.9829, lo_if_db = 86.106, rf_if_db = 64.648, lo_gate_mv = 449.51, power_mw = 3.3561 |
-| ff_cold | gate_p = 1.0863, gate_n = 1.0858, gate_peak_v = 1.0863, cg_db = 9.3852, lo_if_db = 84.228, rf_if_db = 63.184, lo_gate_mv = 614.29, power_mw = 6.6896 |
-| ff_cold lo_amp=0.15 | gate_p = 1.0812, gate_n = 1.0807, gate_peak_v = 1.0812, cg_db = 9.3895, lo_if_db = 84.341, rf_if_db = 62.9, lo_gate_mv = 614.28, power_mw = 7.4903 |
-| ff_cold lo_amp=0.6 | gate_p = 1.0929, gate_n = 1.0925, gate_peak_v = 1.0929, cg_db = 9.3823, lo_if_db = 84.133, rf_if_db = 64.341, lo_gate_mv = 614.07, power_mw = 5.9979 |
-| ff_low | gate_p = 0.93285, gate_n = 0.93261, gate_peak_v = 0.93285, cg_db = 7.3715, lo_if_db = 84.834, rf_if_db = 63.547, lo_gate_mv = 477.71, power_mw = 4.3499 |
-| ff_low lo_amp=0.15 | gate_p = 0.92518, gate_n = 0.92497, gate_peak_v = 0.92518, cg_db = 7.3684, lo_if_db = 85.016, rf_if_db = 62.842, lo_gate_mv = 478.14, power_mw = 4.6537 |
-| ff_low lo_amp=0.6 | gate_p = 0.94191, gate_n = 0.94186, gate_peak_v = 0.94191, cg_db = 7.378, lo_if_db = 84.736, rf_if_db = 64.529, lo_gate_mv = 476.71, power_mw = 4.1197 |
-| ss_bcs | gate_p = 1.0847, gate_n = 1.0843, gate_peak_v = 1.0847, cg_db = 7.4381, lo_if_db = 84.699, rf_if_db = 58.81, lo_gate_mv = 452.1, power_mw = 3.3159 |
-| ss_bcs lo_amp=0.15 | gate_p = 1.0625, gate_n = 1.0617, gate_peak_v = 1.0625, cg_db = 7.4645, lo_if_db = 85.983, rf_if_db = 57.291, lo_gate_mv = 452.14, power_mw = 3.1506 |
-| ss_bcs lo_amp=0.6 | gate_p = 1.0952, gate_n = 1.095, gate_peak_v = 1.0952, cg_db = 7.4353, lo_if_db = 84.275, rf_if_db = 59.92, lo_gate_mv = 450.31, power_mw = 3.3605 |
-| ff_wcs | gate_p = 1.0527, gate_n = 1.0525, gate_peak_v = 1.0527, cg_db = 8.523, lo_if_db = 86.069, rf_if_db = 66.512, lo_gate_mv = 633.07, power_mw = 7.0589 |
-| ff_wcs lo_amp=0.15 | gate_p = 1.047, gate_n = 1.0466, gate_peak_v = 1.047, cg_db = 8.5273, lo_if_db = 86.171, rf_if_db = 66.713, lo_gate_mv = 633.11, power_mw = 7.857 |
-| ff_wcs lo_amp=0.6 | gate_p = 1.0601, gate_n = 1.0599, gate_peak_v = 1.0601, cg_db = 8.5219, lo_if_db = 86.038, rf_if_db = 66.384, lo_gate_mv = 632.67, power_mw = 6.1847 |
+| ss_hot | gate_p = 1.0476, gate_n = 1.0481, gate_peak_v = 1.0481, cg_db = 7.0015, lo_if_db = 120.85, rf_if_db = 79.519, lo_gate_mv = 450.98, power_mw = 3.3723 |
+| ss_hot lo_amp=0.15 | gate_p = 1.0363, gate_n = 1.0366, gate_peak_v = 1.0366, cg_db = 6.9955, lo_if_db = 133.14, rf_if_db = 84.577, lo_gate_mv = 452.56, power_mw = 3.3813 |
+| ss_hot lo_amp=0.6 | gate_p = 1.0564, gate_n = 1.0568, gate_peak_v = 1.0568, cg_db = 7.0091, lo_if_db = 117.78, rf_if_db = 75.384, lo_gate_mv = 447.98, power_mw = 3.3646 |
+| ff_cold | gate_p = 1.0864, gate_n = 1.0871, gate_peak_v = 1.0871, cg_db = 9.3937, lo_if_db = 102.25, rf_if_db = 72.38, lo_gate_mv = 613.3, power_mw = 6.7098 |
+| ff_cold lo_amp=0.15 | gate_p = 1.0813, gate_n = 1.0818, gate_peak_v = 1.0818, cg_db = 9.3992, lo_if_db = 101.84, rf_if_db = 72.799, lo_gate_mv = 613.29, power_mw = 7.5104 |
+| ff_cold lo_amp=0.6 | gate_p = 1.0929, gate_n = 1.0935, gate_peak_v = 1.0935, cg_db = 9.3912, lo_if_db = 101.63, rf_if_db = 70.429, lo_gate_mv = 613.07, power_mw = 6.0182 |
+| ff_low | gate_p = 0.93309, gate_n = 0.93356, gate_peak_v = 0.93356, cg_db = 7.3853, lo_if_db = 103.45, rf_if_db = 82.135, lo_gate_mv = 476.69, power_mw = 4.3629 |
+| ff_low lo_amp=0.15 | gate_p = 0.92529, gate_n = 0.92574, gate_peak_v = 0.92574, cg_db = 7.3814, lo_if_db = 104.03, rf_if_db = 83.704, lo_gate_mv = 477.14, power_mw = 4.6667 |
+| ff_low lo_amp=0.6 | gate_p = 0.94224, gate_n = 0.94261, gate_peak_v = 0.94261, cg_db = 7.3935, lo_if_db = 103.12, rf_if_db = 79.857, lo_gate_mv = 475.68, power_mw = 4.1328 |
+| ss_bcs | gate_p = 1.0842, gate_n = 1.0847, gate_peak_v = 1.0847, cg_db = 7.454, lo_if_db = 109.47, rf_if_db = 78.088, lo_gate_mv = 450.96, power_mw = 3.3261 |
+| ss_bcs lo_amp=0.15 | gate_p = 1.0617, gate_n = 1.062, gate_peak_v = 1.062, cg_db = 7.4752, lo_if_db = 118.43, rf_if_db = 77.973, lo_gate_mv = 450.77, power_mw = 3.1595 |
+| ss_bcs lo_amp=0.6 | gate_p = 1.0949, gate_n = 1.0954, gate_peak_v = 1.0954, cg_db = 7.4519, lo_if_db = 108.1, rf_if_db = 79.055, lo_gate_mv = 449.14, power_mw = 3.3706 |
+| ff_wcs | gate_p = 1.053, gate_n = 1.0534, gate_peak_v = 1.0534, cg_db = 8.5384, lo_if_db = 103.81, rf_if_db = 66.845, lo_gate_mv = 632.02, power_mw = 7.0793 |
+| ff_wcs lo_amp=0.15 | gate_p = 1.0472, gate_n = 1.0477, gate_peak_v = 1.0477, cg_db = 8.5455, lo_if_db = 104.28, rf_if_db = 67.706, lo_gate_mv = 632.08, power_mw = 7.8773 |
+| ff_wcs lo_amp=0.6 | gate_p = 1.0603, gate_n = 1.0608, gate_peak_v = 1.0608, cg_db = 8.537, lo_if_db = 103.58, rf_if_db = 65.945, lo_gate_mv = 631.61, power_mw = 6.2051 |
 
 ### wake
 
 | Crossing | Figures |
 | --- | --- |
-| ss_hot | gate_p = 1.0485, gate_n = 1.0484, gate_peak_v = 1.0485, wake_ns = 52.5, settled_cg_db = 6.9753, final_cg_db = 6.9712 |
-| ff_cold | gate_p = 1.0863, gate_n = 1.0858, gate_peak_v = 1.0863, wake_ns = 35, settled_cg_db = 9.3851, final_cg_db = 9.3915 |
-| ff_low | gate_p = 0.9326, gate_n = 0.93256, gate_peak_v = 0.9326, wake_ns = 32.5, settled_cg_db = 7.3715, final_cg_db = 7.3711 |
-| ss_bcs | gate_p = 1.0847, gate_n = 1.0843, gate_peak_v = 1.0847, wake_ns = 40, settled_cg_db = 7.4381, final_cg_db = 7.4415 |
-| ff_wcs | gate_p = 1.0686, gate_n = 1.0695, gate_peak_v = 1.0695, wake_ns = 50, settled_cg_db = 8.523, final_cg_db = 8.5328 |
+| ss_hot | gate_p = 1.0477, gate_n = 1.0482, gate_peak_v = 1.0482, wake_ns = 52.5, settled_cg_db = 7.0015, final_cg_db = 6.9866 |
+| ff_cold | gate_p = 1.0865, gate_n = 1.0871, gate_peak_v = 1.0871, wake_ns = 35, settled_cg_db = 9.3937, final_cg_db = 9.4062 |
+| ff_low | gate_p = 0.93277, gate_n = 0.93324, gate_peak_v = 0.93324, wake_ns = 32.5, settled_cg_db = 7.3853, final_cg_db = 7.3846 |
+| ss_bcs | gate_p = 1.0843, gate_n = 1.0848, gate_peak_v = 1.0848, wake_ns = 40, settled_cg_db = 7.454, final_cg_db = 7.45 |
+| ff_wcs | gate_p = 1.068, gate_n = 1.0686, gate_peak_v = 1.0686, wake_ns = 50, settled_cg_db = 8.5384, final_cg_db = 8.5551 |
 
 ### sleep
 
@@ -141,11 +141,11 @@ The table below gives every figure that each bench printed. A bench with no figu
 
 | Crossing | Figures |
 | --- | --- |
-| ss_hot | gate_p = 1.0481, gate_n = 1.0481, gate_peak_v = 1.0481, cg_db = 7.0145, lo_gate_mv = 451.91 |
-| ff_cold | gate_p = 1.086, gate_n = 1.0857, gate_peak_v = 1.086, cg_db = 9.3824, lo_gate_mv = 614.57 |
-| ff_low | gate_p = 0.93229, gate_n = 0.93215, gate_peak_v = 0.93229, cg_db = 7.3802, lo_gate_mv = 477.48 |
-| ss_bcs | gate_p = 1.0849, gate_n = 1.0845, gate_peak_v = 1.0849, cg_db = 7.4526, lo_gate_mv = 451.87 |
-| ff_wcs | gate_p = 1.0527, gate_n = 1.0524, gate_peak_v = 1.0527, cg_db = 8.5753, lo_gate_mv = 633.22 |
+| ss_hot | gate_p = 1.0472, gate_n = 1.0478, gate_peak_v = 1.0478, cg_db = 7.037, lo_gate_mv = 450.44 |
+| ff_cold | gate_p = 1.0864, gate_n = 1.087, gate_peak_v = 1.087, cg_db = 9.3934, lo_gate_mv = 613.58 |
+| ff_low | gate_p = 0.93254, gate_n = 0.933, gate_peak_v = 0.933, cg_db = 7.3953, lo_gate_mv = 476.44 |
+| ss_bcs | gate_p = 1.0844, gate_n = 1.0849, gate_peak_v = 1.0849, cg_db = 7.4682, lo_gate_mv = 450.74 |
+| ff_wcs | gate_p = 1.053, gate_n = 1.0536, gate_peak_v = 1.0536, cg_db = 8.5945, lo_gate_mv = 632.16 |
 
 ### selfbias
 
