@@ -13,7 +13,8 @@ gates through MIM capacitors from a self-biased CMOS buffer. Rhigh resistors hol
 vss, and the gate DC is the Vgs of a diode-connected replica of a switch unit at a fixed current
 density, so the switch overdrive follows the threshold over process and temperature. The IF amplifier
 is a source-degenerated NMOS pair with rppd loads, biased at constant transconductance by a beta
-multiplier whose NMOS is a scaled copy of the pair. With enable low the IP draws leakage only, and
+multiplier whose NMOS is a scaled copy of the pair, and two MIM capacitors across its outputs put
+the output pole near 250 MHz, which holds the 2.4 GHz leak through the quad down. With enable low the IP draws leakage only, and
 power-down switches hold the coupling nodes where the mixer wakes from in a known time.
 
 The block diagram below shows the signal path from left to right.
@@ -232,7 +233,10 @@ settings, divided by three), the others on the first cut, on the schematic.
 | rest | lod_p, lod_n, lod_min (an operating point) | 2 s |
 
 The extracted run of section 4 took 702 s of wall time for `signoff run signoff/mixer.toml` on the
-8 cores, of which the spec check took 699 s; the schematic run took 680 s.
+8 cores, of which the spec check took 699 s; the schematic run took 680 s. On a clean clone of this
+version with an empty HOME, `bash .ci/run` took 726 s of wall time on the 8 cores (128 Python tests,
+the drawings, the rule script, and the three sign-off runs, of which the mixer's spec check took
+680 s, its planted fault 3 s, and the two drawn cells' runs about 40 s together).
 
 ## 8. Open items
 
