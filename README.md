@@ -236,7 +236,7 @@ The extracted run of section 4 took 702 s of wall time for `signoff run signoff/
 8 cores, of which the spec check took 699 s; the schematic run took 680 s. On a clean clone of this
 version with an empty HOME, `bash .ci/run` took 726 s of wall time on the 8 cores (128 Python tests,
 the drawings, the rule script, and the three sign-off runs, of which the mixer's spec check took
-680 s, its planted fault 3 s, and the two drawn cells' runs about 40 s together).
+680 s, its planted fault 3 s, and the two drawn cells' runs under a minute together).
 
 ## 8. Open items
 
