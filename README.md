@@ -85,9 +85,10 @@ fixed-seed mismatch samples of signoff/mixer.toml, at the corners of the table i
 Each cell gives the schematic figure, then the extracted one. The sign-off report labels every row
 of the mixer "met on the schematic", because if_amp, replica_bias and power_down have no layout; the
 netlist of each run (cells.spice in its folder) holds the two extracted cells, with the 32 switch
-units and 4 dummies of the quad as 36 separate instances and no `m=`. The selfbias and restart benches
-use no drawn cell, so both of their columns are the same simulation. Nothing here comes from the
-model, which is not built.
+units and 4 dummies of the quad as 36 separate instances and no `m=`. The restart bench uses no drawn
+cell, and the selfbias bench, which does include both, gave the same phase margin to the digits
+printed in both runs, so each of their cells holds one figure. Nothing here comes from the model,
+which is not built.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
