@@ -7,7 +7,7 @@ CORNER   ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings mismatch clean
+.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings sweeps mismatch clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
@@ -69,15 +69,36 @@ crossings: gds
 	    "$(CROSSING_SIM)" $(CROSSING_BENCHES) || status=1; \
 	exit $$status
 
+# The model over the RF band, the LO amplitude and temperature, outside
+# CI, with two points set against the transistors. The record in doc/ is
+# written even when a run fails.
+SWEEP_SIM   := signoff sim sweeps/sweeps.toml
+SWEEP_TEMPS := tt_m40,tt_0,tt,tt_85,ss,ss_0,ss_27,ss_85,ff_m40,ff_0,ff_27,ff
+SWEEP_STEPS := \
+	"sweep --corner tt --samples 0 -j 5 --at lo_hz=2.5e9,2.52e9,2.54e9,2.56e9,2.5835e9 --out build/sweeps/band" \
+	"sweep --corner tt,ss,ff --samples 0 -j 6 --at lo_amp=0.15,0.2,0.3,0.45,0.6 --out build/sweeps/lo_amp" \
+	"sweep --corner $(SWEEP_TEMPS) --samples 0 -j 6 --out build/sweeps/temperature" \
+	"mixer --corner tt_85 --samples 0 --out build/sweeps/check_temperature" \
+	"mixer --corner tt --samples 0 --at lo_amp=0.15 --out build/sweeps/check_lo_amp"
+
+sweeps: gds
+	@mkdir -p build; rm -f build/sweeps.log; status=0; \
+	for step in $(SWEEP_STEPS); do \
+	    echo "== $(SWEEP_SIM) $$step" >> build/sweeps.log; \
+	    $(SWEEP_SIM) $$step >> build/sweeps.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m pumice_quad.sweeps build/sweeps doc/sweeps.md "make sweeps" || status=1; \
+	exit $$status
+
 # Lowest, mean, sigma and highest of the mixer bench's figures over the
 # mismatch samples of the last sign-off run, at each corner.
 mismatch:
 	$(PYTHON) -m pumice_quad.mismatch build/signoff/mixer/spec mixer cg_db rf_if_db lo_if_db power_mw
 
-# The wake plot of the README, from the records of the last sign-off run
-# (needs matplotlib, which CI does not install).
-plots:
-	$(PYTHON) -m pumice_quad.plots build/signoff/mixer/spec doc
+# The plots of the datasheet, from the records of the last sign-off run and
+# of make sweeps (needs matplotlib, which CI does not install).
+plots: layout-png
+	$(PYTHON) -m pumice_quad.plots build/signoff/mixer/spec build/sweeps doc
 
 # The layout views of doc/, from the GDS of the last make gds.
 layout-png:

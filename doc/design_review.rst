@@ -61,12 +61,12 @@ test that covers it.
      - Kind models checks no layout, so a drawn cell with a spacing error would still sign off.
      - blocks DRC and LVS
      - Each drawn cell gets its own configuration of kind analog with DRC, LVS and one row.
-     - not built yet, listed in signoff/pending
+     - signoff/switch_quad.toml and signoff/lo_driver.toml (DRC, LVS, one row each)
    * - R8
      - A 1 us start-up ramp at the mixer's time step costs about 30 CPU minutes a corner.
      - fails CI by time-out
      - The ramp runs with LO and RF off on a coarse step, in a 5 CPU minute budget.
-     - startup bench time in the README
+     - startup bench time in the datasheet, section 11
    * - R9
      - The LO buffer power counted only the quad gates.
      - minor
@@ -76,7 +76,7 @@ test that covers it.
      - A G0 and G1 model overstates the voltage-mode gain by 0.6 dB at tt and up to 1.5 dB at ss.
      - blocks the model row at ss
      - The model keeps harmonics to the ninth and solves the ring over as many sidebands.
-     - the model tests (ideal square, overlapped trapezoid); model bench not built yet
+     - the model tests (ideal square, overlapped trapezoid, a record read back); model_gain_error row at tt, ss and ff
    * - R11
      - A long-channel beta multiplier does not track a short input pair over corners, which leaves about
        1.5 dB of amplifier spread.
@@ -165,7 +165,7 @@ below lists each fault that was shown, with its fix and the row or run that now 
      - eats the gain margin
      - The beta multiplier runs four unit instances in parallel and the tail diode has eight fingers
        (design note "IF amplifier bias mismatch").
-     - gain_mismatch row at 30 samples at tt, ss and ff; sigma in the README
+     - gain_mismatch row at 30 samples at tt, ss and ff; sigma in the datasheet, section 5
    * - F5
      - pumice_quad/budget.py and pumice_quad/sizing.py import each other.
      - minor

@@ -162,6 +162,7 @@ class Figures:
     lo_if_db: float
     nf_dsb_db: float
     output_resistance: float
+    noise: "Noise"
 
 
 def rf_solution(mixer, if_hz):
@@ -217,6 +218,27 @@ def output_resistance(mixer, if_hz):
     return max(differential.real / 2.0, 1.0)
 
 
+@dataclass
+class Noise:
+    """Output noise densities, V^2/Hz, by origin."""
+    signal: float               # the two 50 ohm sources in the RF and image bands
+    sources: float              # the two 50 ohm sources in every band
+    elements: float = 0.0       # resistive part of the fixed elements
+    switches: float = 0.0
+    amplifier: float = 0.0
+
+    @property
+    def total(self):
+        return self.sources + self.elements + self.switches + self.amplifier
+
+    @property
+    def nf_dsb_db(self):
+        return 10.0 * math.log10(self.total / self.signal)
+
+    def share_pct(self, name):
+        return 100.0 * getattr(self, name) / self.total
+
+
 def ring_noise(mixer, matrix, if_hz):
     """Output noise density of the ring's own sources, total and from the two signal bands.
 
@@ -240,30 +262,30 @@ def ring_noise(mixer, matrix, if_hz):
     orders = np.arange(-SIDEBANDS, SIDEBANDS + 1)
     signal_bands = np.abs(orders) == 1
     from_sources = sum(source * np.abs(of(pin)) ** 2 for pin in ("pin_p", "pin_n"))
-    total = float(np.sum(from_sources))
-    signal = float(np.sum(from_sources[signal_bands]))
+    parts = Noise(signal=float(np.sum(from_sources[signal_bands])),
+                  sources=float(np.sum(from_sources)))
 
     frequencies = _signed(sideband_frequencies(if_hz, mixer.lo_hz))
     for node_a, node_b, table in mixer.elements:
         resistive = np.array([table.at(value).real for value in frequencies])
-        total += thermal * float(np.sum(np.abs(of(node_a) - of(node_b)) ** 2 * resistive))
+        parts.elements += thermal * float(np.sum(np.abs(of(node_a) - of(node_b)) ** 2 * resistive))
 
     for row, port in enumerate(blocks.QUAD_PORTS):
         for column, driven in enumerate(blocks.QUAD_PORTS):
             symmetric = 0.5 * (mixer.quad_g[row, column] + mixer.quad_g[column, row])
             correlation = toeplitz(symmetric, size)
-            total += thermal * float(np.real(of(port) @ correlation @ np.conj(of(driven))))
-    return total, signal
+            parts.switches += thermal * float(np.real(of(port) @ correlation @ np.conj(of(driven))))
+    return parts
 
 
 def figures(mixer, if_hz, amplifier_noise):
     """amplifier_noise(resistance) gives the amplifier's own output noise density."""
     cg_db, quad_db, rf_if_db, matrix = gain_figures(mixer, if_hz)
     resistance = output_resistance(mixer, if_hz)
-    total, signal = ring_noise(mixer, matrix, if_hz)
-    total += amplifier_noise(resistance)
-    return Figures(cg_db, quad_db, rf_if_db, lo_feedthrough_db(mixer),
-                   10.0 * math.log10(total / signal), resistance)
+    noise = ring_noise(mixer, matrix, if_hz)
+    noise.amplifier = amplifier_noise(resistance)
+    return Figures(cg_db, quad_db, rf_if_db, lo_feedthrough_db(mixer), noise.nf_dsb_db,
+                   resistance, noise)
 
 
 # ----------------------------------------------------------------------
@@ -388,6 +410,10 @@ def main(arguments=None):
         "model_lo_if_db": main_result.lo_if_db,
         "nf_dsb_db": main_result.nf_dsb_db,
         "ring_output_ohm": main_result.output_resistance,
+        "noise_sources_pct": main_result.noise.share_pct("sources"),
+        "noise_elements_pct": main_result.noise.share_pct("elements"),
+        "noise_switches_pct": main_result.noise.share_pct("switches"),
+        "noise_amplifier_pct": main_result.noise.share_pct("amplifier"),
         "gate_period_change_mv": 1e3 * drive.period_change_v,
     }
     for name, (g0, g1) in switch_harmonics(mixer).items():

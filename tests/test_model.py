@@ -159,7 +159,7 @@ def test_fixed_bridge_noise_is_that_of_its_resistance():
     always_on = {name: np.full(model.PUMP_STEPS, 1 / 100.0) for name in ("m1", "m2", "m3", "m4")}
     mixer = mixer_of(terminal_matrix(always_on), temp_k=model.REFERENCE_K)
     matrix = model.nodal_matrix(mixer, IF_HZ)
-    total, _ = model.ring_noise(mixer, matrix, IF_HZ)
+    total = model.ring_noise(mixer, matrix, IF_HZ).total
     assert total == pytest.approx(4 * model.BOLTZMANN * model.REFERENCE_K * 100.0, rel=1e-3)
 
 
@@ -170,7 +170,8 @@ def test_square_commutator_noise_is_that_of_the_on_path():
     mixer = mixer_of(terminal_matrix(switch_waveforms(gate, 1 / 50.0, 1.0)),
                      temp_k=model.REFERENCE_K)
     _, _, _, matrix = model.gain_figures(mixer, IF_HZ)
-    total, signal = model.ring_noise(mixer, matrix, IF_HZ)
+    noise = model.ring_noise(mixer, matrix, IF_HZ)
+    total, signal = noise.total, noise.signal
     expected = 4 * model.BOLTZMANN * model.REFERENCE_K * 2 * (50.0 + 50.0)
     assert 0.94 * expected < total < 1.01 * expected
     # The RF and image bands carry 8/pi^2 of the source's share, half the whole

@@ -32,4 +32,4 @@ The multiplier runs four 25 uA units in parallel, each NMOS its own instance, so
 
 ## 4. Result on the whole mixer
 
-A 30-sample `signoff sim` of the mixer bench at ss (schematic, with the output filter of the design note "RF-to-IF isolation margin") gave a gain sigma of 0.37 dB, with the lowest sample at 6.78 dB against 7.50 dB matched. The rest of the spread comes from the LO buffer and the quad. The figures of every corner are in the README, from the sign-off run.
+A 30-sample `signoff sim` of the mixer bench at ss (schematic, with the output filter of the design note "RF-to-IF isolation margin") gave a gain sigma of 0.37 dB, with the lowest sample at 6.78 dB against 7.50 dB matched. The rest of the spread comes from the LO buffer and the quad. The figures of every corner are in the datasheet, from the sign-off run.

@@ -38,4 +38,4 @@ The price is supply power. At tt with 300 mV of LO the mixer draws 4.61 mW again
 
 ## 4. Rows
 
-The row gain_lo_range runs the mixer bench with 150 mV and with 600 mV on each LO source at tt, ss and ff and holds the gain to the specification's 4 dB. The rest state has its own bench (rest, an operating point with enable high and the LO inputs at rest) and the row lo_rest_state, which holds the lower of lod_p and lod_n above 1.0 V at the worst of 30 mismatch samples at tt, ss and ff. In the scratch run of that bench over the same 30 seeds, lod sat at vdd at every sample and corner, and the lowest second stage rest level was 1.035 / 1.045 / 0.862 V at ss / tt / ff. The figures of the sign-off run are in the README.
+The row gain_lo_range runs the mixer bench with 150 mV and with 600 mV on each LO source at tt, ss and ff and holds the gain to the specification's 4 dB. The rest state has its own bench (rest, an operating point with enable high and the LO inputs at rest) and the row lo_rest_state, which holds the lower of lod_p and lod_n above 1.0 V at the worst of 30 mismatch samples at tt, ss and ff. In the scratch run of that bench over the same 30 seeds, lod sat at vdd at every sample and corner, and the lowest second stage rest level was 1.035 / 1.045 / 0.862 V at ss / tt / ff. The figures of the sign-off run are in the datasheet.

@@ -49,4 +49,4 @@ The filter buys 6.2 to 7.2 dB of RF-to-IF isolation for 0.4 to 1.1 dB of gain, a
 adds no wake time, since its time constant is under 1 ns. A 30-sample `signoff sim` of the mixer bench at
 ss (schematic, with the four-unit beta multiplier of the design note "IF amplifier bias mismatch" and
 the first cut's LO buffer) gave a worst RF-to-IF isolation of 38.4 dB at sample 4, against 32.3 dB for
-the first cut in the review. The figures of every corner are in the README, from the sign-off run.
+the first cut in the review. The figures of every corner are in the datasheet, from the sign-off run.

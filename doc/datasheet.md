@@ -1,0 +1,330 @@
+# pumice-quad datasheet
+
+2.4 GHz receive downconversion mixer, IHP SG13G2, sg13_lv devices, 1.08 V to 1.32 V, -40 C to 85 C.
+
+## 1. Description
+
+pumice-quad converts the 2.4 GHz ISM band to a 100 MHz differential IF for the duty-cycled radio of a
+low-power transceiver. Its conversion gain holds over process, supply and temperature without trim,
+and it wakes from power-down to within 1 dB of its settled gain in under 70 ns at every corner.
+
+The core is a double-balanced passive quad of four gate-driven NMOS switches. The RF reaches the
+switch sources through MIM capacitors (Crf), and the IF is taken at the drains and coupled through
+MIM capacitors (Cif) into a source-degenerated NMOS pair with rppd loads. A self-biased CMOS inverter
+chain buffers the LO and drives the gates through MIM capacitors (Cg). The gate DC comes through rhigh
+resistors (Rb) from a diode-connected replica of a switch unit at a fixed current density, so the
+switch overdrive follows the threshold over process and temperature. Rhigh resistors hold all four
+ring nodes at vss. The IF amplifier is biased at constant transconductance by a beta multiplier whose
+NMOS is a scaled copy of the pair. With enable low the IP draws leakage only, and power-down switches
+hold the coupling nodes at the levels from which the mixer wakes in a known time.
+
+```
+              lo_p lo_n                                   iref
+                 |                                          |
+          +------v------+  lod_p/n   Cg    g_p/n    Rb +----v---------+
+          |  lo_buffer  |-----------||------+----------| replica_bias | vgb
+          |  lo_driver  |                   |          +--------------+
+          +-------------+                   |
+  rf_p --||-- src_p --+-------------------+ | +-- ifq_p --||-- ifa_p --+-----------+
+  rf_n --||-- src_n --+   switch_quad     +-+-+-- ifq_n --||-- ifa_n --+  if_amp   +-- if_p, if_n
+        Crf           |   4 x 8 sg13_lv_nmos |      Cif               +-----------+   300 fF each
+                   Rcm to vss (rhigh) on all four ring nodes
+  en ---> power_down ---> en_i, pd_i, charge_i, charge_n to the blocks, clamps on g_p and g_n
+```
+
+The switch width and gate bias come from a linearized parametric analysis of the ring (Diode-connected
+transistor mixer analysis based on a linearized parametric model, Sections 2 and 3), re-derived for
+gate-driven switches in voltage mode. Each switch's pumped conductance is expanded into its Fourier
+coefficients G0, G1 and higher, and the nodal equations over the LO sidebands give the gain, the
+isolation and their sensitivity to mismatch. The same equations, fed from block runs of the circuit as
+built, form the conversion-matrix model of section 7.
+
+## 2. Pins
+
+The top cell rx_mixer has the pins below, in this order.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| rf_p, rf_n | input | RF, 2.400 GHz to 2.4835 GHz, from two antiphase 50 ohm sources, AC-coupled inside |
+| lo_p, lo_n | input | LO, 100 MHz above the RF, from two antiphase 50 ohm sources, AC-coupled inside |
+| if_p, if_n | output | IF, 100 MHz, differential, for a load of 300 fF per side |
+| en | input | enable, CMOS level, high is active |
+| iref | input | reference current, 20 uA sunk by the IP while en is high |
+| vdd, vss | supply | 1.08 V to 1.32 V, and ground |
+
+The cells below make up rx_mixer. Each is one hand-written SPICE subcircuit in cells/. The leaf
+cells switch_quad and lo_driver are drawn (section 10), and the others are simulated from their
+schematics with junction areas and estimated wire loads.
+
+| Cell | Kind | Ports |
+| --- | --- | --- |
+| rx_mixer | parent | rf_p rf_n lo_p lo_n if_p if_n en iref vdd vss |
+| lo_buffer | parent | lo_p lo_n lod_p lod_n en_i pd_i vdd vss |
+| lo_driver | leaf, drawn | in_p in_n lod_p lod_n en_i pd_i vdd vss |
+| replica_bias | leaf | iref vgb en_i pd_i vdd vss |
+| mixer_core | parent | rf_p rf_n lod_p lod_n vgb ifq_p ifq_n g_p g_n vss |
+| switch_quad | leaf, drawn | src_p src_n ifq_p ifq_n g_p g_n vss |
+| if_amp | leaf | ifq_p ifq_n if_p if_n en_i pd_i charge_i charge_n vdd vss |
+| power_down | leaf | en en_i pd_i charge_i charge_n g_p g_n vdd vss |
+
+## 3. Operating conditions
+
+The IP is specified over the conditions below. The three corners of the specification combine them
+as given in the second table.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+| --- | --- | --- | --- | --- |
+| Supply vdd | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| RF frequency | 2.400 | 2.400 | 2.4835 | GHz |
+| IF frequency | | 100 | | MHz |
+| RF amplitude, differential at the sources | | 5 | | mV |
+| LO amplitude on each 50 ohm source | 150 | 300 | 600 | mV |
+| Reference current iref | | 20 | | uA |
+| IF load per side | | 300 | | fF |
+
+| Corner | Process | vdd | Temperature | Resistors, capacitors |
+| --- | --- | --- | --- | --- |
+| tt | tt | 1.20 V | 27 C | typical |
+| ss | ss | 1.08 V | -40 C | wcs |
+| ff | ff | 1.32 V | 85 C | bcs |
+
+## 4. Electrical characteristics
+
+The figures of this section come from three runs of this version:
+
+- extracted: `signoff run signoff/mixer.toml`, with switch_quad and lo_driver simulated from their
+  layouts extracted by Magic (capacitance only) and the other blocks from their schematics. It ended
+  SIGNOFF PASS;
+- schematic: `signoff sim signoff/mixer.toml mixer wake sleep startup selfbias restart rest
+  --schematic`, every block from its schematic, run on the same cells and benches before the model
+  was added;
+- model: the model bench of the extracted run (section 7).
+
+The table below gives each row of the specification with the extracted run's lowest, typical (tt)
+and highest figure over the corners that the row names. Isolation is read at the worst of 30
+fixed-seed mismatch samples at tt, as the specification asks.
+
+| Parameter | Limit | Minimum | Typical | Maximum | Unit |
+| --- | --- | --- | --- | --- | --- |
+| Conversion gain, tt, ss, ff | at least 4 | 7.52 | 8.24 | 8.32 | dB |
+| Gain spread over the corners | at most 3 (stretch 2) | | 0.80 | | dB |
+| LO-to-IF isolation, worst of 30 at tt | at least 30 | 65.7 | 78.3 (mean) | 88.2 | dB |
+| RF-to-IF isolation, worst of 30 at tt | at least 30 | 44.8 | 57.0 (mean) | 72.8 | dB |
+| Wake-up to within 1 dB of settled gain | at most 300 | 30 | 42.5 | 65.0 | ns |
+| Active power at tt | at most 10 | | 4.72 | | mW |
+| Power-down current at ff, 85 C | at most 5 | | | 0.71 | uA |
+| Model against transistors, gain | within 1 | 0.018 | 0.022 | 0.044 | dB |
+| Noise figure, DSB, model estimate (stretch) | at most 12 | 11.09 | 11.57 | 12.44 | dB |
+
+The table below sets the three sources side by side at each corner. Each cell gives the schematic,
+the extracted and, where the model computes the figure, the model's value. A dash marks a figure
+that the source does not give.
+
+| Parameter | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Conversion gain (dB) | at least 4 | 8.15 / 8.24 / 8.26 | 7.42 / 7.52 / 7.53 | 8.24 / 8.32 / 8.37 |
+| Gain after a 1 us supply ramp (dB) | at least 4 | 8.14 / 8.24 / - | 7.40 / 7.50 / - | 8.26 / 8.35 / - |
+| Gain, 150 mV on each LO source (dB) | at least 4 | 8.16 / 8.24 / 8.24 | 7.46 / 7.53 / 7.49 | 8.24 / 8.32 / 8.35 |
+| Gain, 600 mV on each LO source (dB) | at least 4 | 8.14 / 8.23 / 8.28 | 7.40 / 7.51 / 7.57 | 8.24 / 8.33 / 8.39 |
+| Quad gain in the mixer, pins to drains (dB) | at least -4.5 | - / - / -3.28 | - / - / -3.23 | - / - / -3.31 |
+| Active power (mW) | at most 10 at tt | 4.61 / 4.72 / - | - / 3.16 / - | - / 7.50 / - |
+| Noise figure, DSB (dB) | at most 12 (stretch) | - / - / 11.57 | - / - / 11.09 | - / - / 12.44 |
+| Self-bias loop phase margin (deg) | at least 45 | 88.3 / 88.3 / - | 84.9 / 84.9 / - | 88.7 / 88.7 / - |
+
+The model's gains at 150 mV and 600 mV come from `make sweeps` (doc/sweeps.md, section 3). The power
+is judged at tt only, and the extracted run's figures at ss and ff are given for reference.
+
+The project adds the rows below to the specification's. Each cell gives the schematic, then the
+extracted figure, or one figure where the bench holds no drawn cell or both runs agree to the digits
+printed.
+
+| Parameter | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Gate peak, power-down to wake | at most 1.32 V | 1.092 / 1.076 V | 1.128 / 1.104 V | 1.041 / 1.027 V |
+| Gate peak, supply ramp and late LO | at most 1.32 V | 1.092 / 1.076 V | 1.129 / 1.104 V | 1.041 / 1.027 V |
+| Tail current after a forced dead start | at least 400 uA | 802 uA | 482 uA | 1216 uA |
+| Restart time of the IF reference | at most 250 ns | 90 ns | 130 ns | 54 ns |
+| Lower lod output with enable high and no LO, worst of 30 | at least 1 V | 1.20 V | 1.08 V | 1.32 V |
+| LO-to-IF isolation, worst of 30 | at least 36 dB | 70.6 / 65.7 dB | 74.7 / 69.2 dB | 67.2 / 63.3 dB |
+| RF-to-IF isolation, worst of 30 | at least 36 dB | 43.7 / 44.8 dB | 45.0 / 44.3 dB | 44.1 / 45.7 dB |
+| Conversion gain, worst of 30 | at least 4 dB | 7.78 / 7.83 dB | 6.70 / 6.70 dB | 8.12 / 8.19 dB |
+
+The only figure that moves by more than 0.5 dB between the schematic and the extracted run is the
+LO-to-IF isolation at its worst sample, by 3.9 to 5.5 dB (design note "Isolation on the extracted quad
+and driver").
+
+## 5. Mismatch
+
+Every row with mismatch runs 30 fixed-seed samples of the kit's mismatch models at each corner. The
+table below gives the spread of the extracted run's figures (`make mismatch`), with the sample
+standard deviation.
+
+| Corner | Gain lowest / mean / sigma | RF-to-IF lowest / mean | LO-to-IF lowest / mean | Power mean / sigma |
+| --- | --- | --- | --- | --- |
+| tt | 7.83 / 8.23 / 0.178 dB | 44.8 / 57.0 dB | 65.7 / 78.3 dB | 4.72 / 0.058 mW |
+| ss | 6.70 / 7.50 / 0.350 dB | 44.3 / 54.6 dB | 69.2 / 82.3 dB | 3.16 / 0.047 mW |
+| ff | 8.19 / 8.30 / 0.044 dB | 45.7 / 59.8 dB | 63.3 / 75.4 dB | 7.50 / 0.073 mW |
+
+The gain spread follows the IF amplifier's bias, most at ss, where the tail current is lowest (design
+note "IF amplifier bias mismatch"). In the schematic run the gain sigma is 0.195, 0.368 and 0.051 dB at
+tt, ss and ff.
+
+The plot below shows the isolation of each sample of the extracted run, with the specification's
+30 dB and the 36 dB that the project's isolation budget asks for.
+
+![Isolation over 30 mismatch samples at each corner](isolation_spread.png)
+
+## 6. Wake-up and power-down
+
+With en low, power_down holds the quad gates and lod at vss and switches off the IF amplifier's
+reference and the replica's mirror, and the supply current is leakage only, 0.71 uA at ff and 85 C in the extracted run. On en rising, a pulse of
+about 37 ns (22 ns at ff, 60 ns at ss) charges both Cif through a copy of the amplifier's bias replica,
+while the gates settle to vgb through Rb. Without a valid LO both lod outputs rest at vdd, so Cg
+charges to vgb - vdd and the first LO edge can only pull a gate down.
+
+The wake bench reads the gain frame by frame over 10 ns frames after the enable edge, against a run
+that settled with en high from the start. The gain is within 1 dB of its settled value 42.5 ns after
+enable at tt, 65.0 ns at ss and 30 ns at ff in the extracted run (67.5 ns at ss on the schematic).
+The plot below shows the extracted run.
+
+![Conversion gain after the enable edge at tt, ss and ff](wake_gain.png)
+
+## 7. Model
+
+The conversion-matrix model (pumice_quad/model.py) predicts the conversion gain at each corner from
+block runs of that corner alone. No parameter of it is fitted to the whole mixer. The model bench
+`model` of signoff/mixer.toml runs the block decks of benches/model/ through the corner's header and
+netlist, then the whole mixer bench on transistors in the same folder, and prints both gains and their
+difference. The blocks give the terms below.
+
+| Term | Block run | What is read |
+| --- | --- | --- |
+| Gate waveform | lo_drive.sp: the mixer with its LO alone, 40 ns to settle | g_p and g_n over the last LO period, and the DC of the ring nodes |
+| Pumped conductance and capacitance | quad_pump.sp: switch_quad (extracted), .ac at 128 steps of that waveform | G and C of every terminal pair of the quad, and of each terminal to each gate |
+| IF amplifier | if_amp_ac.sp: if_amp with Cif and 300 fF loads, .ac | input admittance at every sideband frequency, gain at the IF, RF and LO |
+| IF amplifier noise | if_amp_noise.sp: .noise behind the ring's output resistance, made noiseless | output noise density at the IF |
+| Fixed elements | the elements of mixer_core and rx_mixer that touch the ring, read from their netlists, .ac one by one | admittance of Crf, Rcm and the wire loads at every sideband frequency |
+
+The quad enters the nodal equations as i(t) = G(t) v + d(C(t) v)/dt for each terminal pair, with the
+Toeplitz matrix of the harmonics of G and C over nine LO sidebands on each side. The gate capacitances
+times the gate slew give the charge that the LO pumps into the ring, for the LO-to-IF estimate. The
+table below gives the model against the transistors in the extracted run, with each switch's G0 and
+G1 as the model read them.
+
+| Corner | Model gain | Transistor gain | Difference | G0 of m1 to m4 | G1 of m1 to m4 |
+| --- | --- | --- | --- | --- | --- |
+| tt | 8.26 dB | 8.24 dB | +0.022 dB | 21.52 to 21.53 mS | 30.77 to 30.78 mS |
+| ss | 7.53 dB | 7.52 dB | +0.018 dB | 19.91 to 19.93 mS | 29.34 to 29.37 mS |
+| ff | 8.37 dB | 8.32 dB | +0.044 dB | 20.30 mS | 28.40 mS |
+
+The model leaves out three effects. The gates are taken as AC ground for the RF, which Cg of 0.55 pF
+against about 140 fF of gate load nearly makes them. The IF amplifier is taken as linear, so nothing
+that it mixes itself reaches the model. Sidebands beyond the ninth are cut, which the tests of the
+model bound at 0.3 percent of gain for a square drive. Only the gain is held to the transistors. The
+model's isolation estimates (91.6, 87.3 and 95.7 dB RF-to-IF, 113.5, 113.7 and 110.3 dB LO-to-IF at tt, ss
+and ff) lie up to 20 dB above the transistors' matched figures (71.7, 78.1 and 77.2 dB; 105.4, 114.2 and
+102.9 dB), so they are printed and not used.
+
+The table below gives the CPU time of one corner of the model bench, single-threaded, from the
+extracted run. The model takes about half the time of the transistor bench that it predicts, and most
+of it is the LO drive run, which every sweep point that changes the LO or the corner repeats. A sweep
+over the IF or the sideband frequencies reuses one set of block runs.
+
+| Corner | LO drive | Quad pump | IF amplifier .ac and .noise | Elements | Model in all | Mixer on transistors |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 25.0 s | 2.1 s | 2.6 s | 0.2 s | 29.9 s | 55.9 s |
+| ss | 24.7 s | 1.8 s | 4.4 s | 0.3 s | 31.2 s | 53.1 s |
+| ff | 26.3 s | 1.7 s | 0.7 s | 0.2 s | 28.9 s | 56.1 s |
+
+The short bench `pump` runs the model alone, and the row quad_gain_in_mixer holds its quad gain (pins
+to drains, -3.28, -3.23 and -3.31 dB) above -4.5 dB, the bound of the quad_gain row of the drawn quad,
+now under the LO buffer's own gate waveform. The planted fault cg_on_one_lo_phase, an n-phase Cg left
+on lod_p, makes both gates swing in phase, and the row reads -117 dB at every corner.
+
+## 8. Noise
+
+ngspice has no periodic noise analysis, so the noise figure is a model estimate. The model takes the
+thermal noise of the bench sources, of the resistive part of every fixed element and of the switches
+(cyclostationary, with a correlation 4kT G(m-n) between sidebands m and n) through the conversion
+matrix to the output, and adds the IF amplifier's own output noise from its .noise run. The
+double-sideband figure counts the sources' noise in the RF and image bands as the input noise, with
+the sources at 290 K and every other element at the corner's temperature.
+
+| Corner | NF DSB | Bench sources | Switches | Fixed elements | IF amplifier |
+| --- | --- | --- | --- | --- | --- |
+| tt | 11.57 dB | 7.7 % | 6.2 % | 0.07 % | 86.1 % |
+| ss | 11.09 dB | 8.3 % | 6.0 % | 0.05 % | 85.6 % |
+| ff | 12.44 dB | 6.4 % | 6.2 % | 0.11 % | 87.4 % |
+
+The stretch target of 12 dB is met at tt and ss and missed at ff by 0.44 dB. The IF amplifier makes
+86 to 87 percent of the output noise (design note "Noise figure at the fast corner"). Against the IF
+frequency the estimate falls from 30.6 dB at 5 MHz, where the amplifier's flicker noise and the Cif
+high-pass act, to 11.6 dB at 100 MHz and 10.6 dB at 300 MHz (doc/sweeps.md, section 2).
+
+## 9. Sweeps
+
+The sweeps below use the model, outside CI, through `make sweeps`, which writes doc/sweeps.md even
+when a run fails. In the last run every point finished and held 4 dB. Over the band, with the LO
+100 MHz above the RF, the gain at tt moves from 8.26 dB at 2.400 GHz to 8.29 dB at 2.4835 GHz and the
+noise figure by 0.02 dB. Against the LO amplitude from 150 mV to 600 mV the gain moves by 0.08 dB at
+most at every corner. Against temperature the gain falls by 0.7 dB at tt, 0.5 dB at ss and 1.1 dB at ff
+from -40 C to 85 C, so the lowest gain of the whole range in the sweep is 7.05 dB (ss at 85 C) and the
+highest 9.42 dB (ff at -40 C), 2.4 dB apart. Two points were set against the mixer bench on transistors:
+tt at 85 C (model 7.87 dB, transistors 7.84 dB) and tt with 150 mV of LO (8.24 dB both).
+
+![Conversion gain against temperature at each process corner](gain_temperature.png)
+
+![Conversion gain against LO amplitude](gain_lo_amplitude.png)
+
+## 10. Layout
+
+switch_quad and lo_driver are drawn by layout/draw_cells.py from the kit's PCells (`make gds`). The
+quad has two rows of 16 units of 5 um by 0.13 um with a dummy at each end, mirrored about the gate
+channel, inside a ptap guard ring. Each switch has four units in each row at places symmetric about
+the middle, so the four switches share one centroid, and the order of the units and of the Metal2
+tracks cancels the differential RF and LO coupled into the IF nodes. The driver draws every device as
+two equal halves, placed p n n p in each row.
+
+The table below gives the runs of the two cells' own configurations on this version (`signoff run`,
+extracted netlists, no mismatch). Both ended SIGNOFF PASS.
+
+| Cell | DRC | LVS | Wiring | Row | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| switch_quad | no violation | 32 devices and 7 ports match | 152.3 fF | quad gain, ideal drive | at least -4.5 dB | -3.35 dB | -3.31 dB | -3.41 dB |
+| lo_driver | no violation | 6 devices and 8 ports match | 33.0 fF | slowest lod edge | at most 80 ps | 58.6 ps | 77.5 ps | 47.0 ps |
+
+`make rules` measures two of the kit's rules with the project's own script: the farthest N+ Activ
+from a substrate tie is 6.0 um in switch_quad and 4.6 um in lo_driver (LU.b, at most 20 um), and the
+smallest Metal2 space beside a line wider than 0.39 um is 0.30 um and 0.40 um (at least 0.24 um). No
+line is wide enough for M1.f, Mn.f or TM2.bR (SG13G2 Layout Rules, Sections 5.16, 5.17, 5.25 and
+7.2.2). Antenna and density rules and wire resistance are not checked.
+
+![switch_quad layout](switch_quad_layout.png)
+
+![lo_driver layout](lo_driver_layout.png)
+
+## 11. Bench conditions
+
+Every bench is a plain ngspice deck in benches/, run at each corner through `signoff`, with gear
+integration, reltol 1e-4 and one thread. The sources have 50 ohm of resistance and real edges, and
+each block sees its next stage as its load. Tones are read by a coherent single-bin DFT over whole
+10 ns frames (pumice_quad/fft.py).
+
+| Bench | Stimulus | Run and reading | Figures |
+| --- | --- | --- | --- |
+| mixer | en high, iref 20 uA, RF 2.5 mV on each antiphase 50 ohm source at 2.4 GHz, LO 300 mV (or the row's lo_amp) on each at 2.5 GHz, 300 fF on each IF output | 90 ns transient, 50 ns to settle, four 10 ns frames | cg_db, lo_if_db, rf_if_db, power_mw, gate_peak_v |
+| wake | as mixer, en and iref rising at 10 ns from power-down | 410 ns transient, gain per 10 ns frame every 2.5 ns, against a settled run | wake_ns, gate_peak_v |
+| sleep | en low, iref off, LO and RF applied | 40 ns transient, mean supply current over 20 ns to 40 ns | pd_ua |
+| startup | vdd and iref ramped over 1 us with en high, then LO and RF | 1.1 us transient, gain over the last 40 ns | cg_db, gate_peak_v |
+| selfbias | each LO first stage with its loop broken between fb and in | .ac, 1 kHz to 10 GHz, both injections | pm_deg |
+| restart | supply and en static, the reference held dead until 300 ns | 700 ns transient, tail current through a one-finger copy | tail_ua, restart_ns |
+| rest | en high, LO and RF sources at rest | operating point of the LO chain | lod_min |
+| model | block decks of section 7, then the mixer bench | as section 7 | model_cg_db, cg_db, gain_error_db, nf_dsb_db |
+| pump | block decks of section 7 | as section 7 | model_quad_db |
+| quad (switch_quad) | mixer_core and replica_bias under a 50 ps trapezoid LO behind 30 ohm, RF as mixer, 0.5 pF and 50 fF as the amplifier | 90 ns transient | quad_db |
+| driver (lo_driver) | the lo_phase taper from 40 ps pulses behind 300 ohm, into Cg and the quad gates | 6 ns transient, 10 to 90 percent edges over the last five periods | lod_edge_ps |
+
+The CPU time of one run at tt, single-threaded, is about 56 s for the mixer bench, 210 s for wake,
+53 s for startup, 13 s for sleep, 5 s for restart, 2 s for rest, 1 s for selfbias, 85 s for model and
+30 s for pump.
