@@ -204,7 +204,7 @@ difference. The blocks give the terms below.
 | Pumped conductance and capacitance | quad_pump.sp: switch_quad (extracted), .ac at 128 steps of that waveform | G and C of every terminal pair of the quad, and of each terminal to each gate |
 | IF amplifier | if_amp_ac.sp: if_amp with Cif and 300 fF loads, .ac | input admittance at every sideband frequency, gain at the IF, RF and LO |
 | IF amplifier noise | if_amp_noise.sp: .noise behind the ring's output resistance, made noiseless | output noise density at the IF |
-| Fixed elements | the elements of mixer_core and rx_mixer that touch the ring, read from their netlists, .ac one by one | admittance of Crf, Rcm and the wire loads at every sideband frequency |
+| Fixed elements | the elements of mixer_core and rx_mixer that touch the ring, read from those parents (which the decks include beside the leaf cells of the netlist that signoff hands over), .ac one by one under the corner's header | admittance of Crf, Rcm and the wire loads at every sideband frequency |
 
 The quad enters the nodal equations as i(t) = G(t) v + d(C(t) v)/dt for each terminal pair, with the
 Toeplitz matrix of the harmonics of G and C over nine LO sidebands on each side. The gate capacitances
