@@ -93,6 +93,13 @@ def read_rows(path, columns, rows):
     return data
 
 
+def driven_ac(source, frequency, record, vectors, derived=()):
+    """Control lines of one .ac run with only source driven, appended to record."""
+    return ([f"alter @{source}[acmag] = 1", f"ac lin 1 {frequency:.9g} {frequency:.9g}"]
+            + list(derived)
+            + [f"wrdata {record} " + " ".join(vectors), "destroy", f"alter @{source}[acmag] = 0"])
+
+
 def complex_columns(data, first=1):
     """Real and imaginary column pairs after the scale, as complex columns."""
     return data[:, first::2] + 1j * data[:, first + 1::2]
@@ -161,11 +168,8 @@ def quad_pump(runner, drive, frequency):
     for gate_p, gate_n in zip(drive.gate_p, drive.gate_n):
         lines += [f"alter vgp dc = {gate_p:.9g}", f"alter vgn dc = {gate_n:.9g}"]
         for source in drivers:
-            lines += [f"alter @{source}[acmag] = 1",
-                      f"ac lin 1 {frequency:.9g} {frequency:.9g}",
-                      "wrdata quad_pump.txt " + " ".join(f"i({name})" for name in QUAD_SOURCES),
-                      "destroy",
-                      f"alter @{source}[acmag] = 0"]
+            lines += driven_ac(source, frequency, "quad_pump.txt",
+                               [f"i({name})" for name in QUAD_SOURCES])
     lines.append(".endc")
     record = runner.folder / "quad_pump.txt"
     record.unlink(missing_ok=True)
@@ -201,12 +205,8 @@ def amplifier_ac(runner, frequencies):
              "option numdgt=12"]
     for frequency in frequencies:
         for source in AMP_SOURCES:
-            lines += [f"alter @{source}[acmag] = 1",
-                      f"ac lin 1 {frequency:.9g} {frequency:.9g}",
-                      "let out = v(if_p) - v(if_n)",
-                      "wrdata if_amp_ac.txt i(vip) i(vin) out",
-                      "destroy",
-                      f"alter @{source}[acmag] = 0"]
+            lines += driven_ac(source, frequency, "if_amp_ac.txt", ["i(vip)", "i(vin)", "out"],
+                               ["let out = v(if_p) - v(if_n)"])
     lines.append(".endc")
     record = runner.folder / "if_amp_ac.txt"
     record.unlink(missing_ok=True)

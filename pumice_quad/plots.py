@@ -49,6 +49,17 @@ def sweep_values(runs, key, figure):
     return figures[figure]
 
 
+def gain_axes(axes, label, legend, title):
+    """Gain axes with the specification's 4 dB limit dashed."""
+    axes.axhline(4.0, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel(label)
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_ylim(3, 10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc=legend, fontsize=8)
+    axes.set_title(title, fontsize=9)
+
+
 def temperature_plot(spec, sweep_folder, output):
     runs = sweeps.read_runs(sweep_folder / "temperature", "sweep", "command.log")
     figure, axes = plt.subplots(figsize=(6.0, 3.2), dpi=100)
@@ -59,14 +70,8 @@ def temperature_plot(spec, sweep_folder, output):
         measured = mismatch.read_post(spec / "mixer" / process / "post.log")["cg_db"]
         axes.plot([CORNER_TEMPERATURES[process]], [measured], marker="o", fillstyle="none",
                   color=line.get_color(), linestyle="none")
-    axes.axhline(4.0, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_ylim(3, 10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(loc="lower left", fontsize=8)
-    axes.set_title("Gain against temperature, each corner at its own supply; circles: transistors",
-                   fontsize=9)
+    gain_axes(axes, "temperature (C)", "lower left",
+              "Gain against temperature, each corner at its own supply; circles: transistors")
     figure.tight_layout()
     figure.savefig(output / "gain_temperature.png")
 
@@ -85,13 +90,8 @@ def lo_amplitude_plot(spec, sweep_folder, output):
             measured.append((1e3 * float(amplitude), mismatch.read_post(path)["cg_db"]))
         axes.plot(*zip(*measured), marker="o", fillstyle="none", color=line.get_color(),
                   linestyle="none")
-    axes.axhline(4.0, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("LO amplitude on each 50 ohm source (mV)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_ylim(3, 10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(loc="lower right", fontsize=8)
-    axes.set_title("Gain against LO drive; circles: transistors, extracted", fontsize=9)
+    gain_axes(axes, "LO amplitude on each 50 ohm source (mV)", "lower right",
+              "Gain against LO drive; circles: transistors, extracted")
     figure.tight_layout()
     figure.savefig(output / "gain_lo_amplitude.png")
 
