@@ -17,6 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pumice_quad import wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
@@ -28,6 +30,11 @@ AMP_SOURCES = ("vip", "vin")
 
 FAILURE = re.compile(r"(^\s*error\b|simulation\(s\) aborted|timestep too small|"
                      r"singular matrix|no convergence)", re.IGNORECASE | re.MULTILINE)
+
+
+# Each .ac run appends one headerless row to its record
+APPENDING_CONTROL = (".control", "set num_threads=1", "set appendwrite", "set wr_singlescale",
+                     "option numdgt=12")
 
 
 class SimulationError(RuntimeError):
@@ -119,19 +126,11 @@ class GateDrive:
 def lo_drive(runner, samples, lo_amp, lo_hz):
     deck = runner.deck(DECKS / "lo_drive.sp", "lo_drive", {"lo_amp": lo_amp, "lo_hz": lo_hz})
     runner.run(deck, "model")
-    names = ("time", "gate_p", "gate_n", "src_p", "src_n", "ifq_p", "ifq_n")
     path = runner.folder / "lo_drive.txt"
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as failure:
-        raise SimulationError(f"no record {path}: {failure}") from failure
-    if len(lines) < 50 or [name.lower() for name in lines[0]] != list(names):
-        raise SimulationError(f"{path} is not the LO drive record")
-    try:
-        data = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError as failure:
-        raise SimulationError(f"{path}: {failure}") from failure
-    columns = dict(zip(names, data.T))
+    names, columns = wrdata.read_table(path, ("time",), SimulationError, "LO drive record",
+                                       minimum_rows=50)
+    if names != ["time", "gate_p", "gate_n", *QUAD_PORTS]:
+        raise SimulationError(f"{path} holds {names}, not the LO drive record")
     time = columns["time"]
     period = 1.0 / lo_hz
     if time[-1] - time[0] < 2.0 * period * 0.999:
@@ -160,8 +159,7 @@ class QuadPump:
 
 
 def quad_pump(runner, drive, frequency):
-    lines = [".control", "set num_threads=1", "set appendwrite", "set wr_singlescale",
-             "option numdgt=12"]
+    lines = list(APPENDING_CONTROL)
     for node, source in zip(QUAD_PORTS, QUAD_SOURCES):
         lines.append(f"alter {source} dc = {drive.ring_bias[node]:.9g}")
     drivers = QUAD_SOURCES + GATE_SOURCES
@@ -201,8 +199,7 @@ class Amplifier:
 
 
 def amplifier_ac(runner, frequencies):
-    lines = [".control", "set num_threads=1", "set appendwrite", "set wr_singlescale",
-             "option numdgt=12"]
+    lines = list(APPENDING_CONTROL)
     for frequency in frequencies:
         for source in AMP_SOURCES:
             lines += driven_ac(source, frequency, "if_amp_ac.txt", ["i(vip)", "i(vin)", "out"],
@@ -297,8 +294,7 @@ def element_admittances(runner, elements, frequencies):
         circuit.append(element.line.replace("{a}", f"e{number}").replace("{b}", "0", 1)
                        .replace(element.name, f"{element.name}_e{number}", 1))
         currents.append(f"i(ve{number})")
-    lines = [".control", "set num_threads=1", "set appendwrite", "set wr_singlescale",
-             "option numdgt=12"]
+    lines = list(APPENDING_CONTROL)
     for frequency in frequencies:
         lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}",
                   "wrdata elements.txt " + " ".join(currents), "destroy"]

@@ -317,6 +317,20 @@ def quad_harmonics(pump):
     return quad_g, quad_c
 
 
+def gate_terms(gate_p, gate_n, lo_hz):
+    """Slew of both gates over the period, and the differential gate phasor at f_lo.
+
+    The phasor is the c_1 of exp(j w t), like every solved node voltage, so
+    the LO-to-IF ratio compares like with like.
+    """
+    gates = np.vstack([gate_p, gate_n])
+    orders = np.fft.fftfreq(gates.shape[1], 1.0 / gates.shape[1])
+    slope = np.real(np.fft.ifft(np.fft.fft(gates, axis=1) * 2j * math.pi * orders * lo_hz, axis=1))
+    gate_lo = (conductance.complex_harmonics(gate_p, 1)[1]
+               - conductance.complex_harmonics(gate_n, 1)[1])
+    return slope, gate_lo
+
+
 def build(runner, lo_amp, lo_hz, if_list, temp_c):
     drive = blocks.lo_drive(runner, PUMP_STEPS, lo_amp, lo_hz)
     pump = blocks.quad_pump(runner, drive, lo_hz)
@@ -324,12 +338,7 @@ def build(runner, lo_amp, lo_hz, if_list, temp_c):
     quad_g, quad_c = quad_harmonics(pump)
     ports = len(blocks.QUAD_PORTS)
 
-    gates = np.vstack([drive.gate_p, drive.gate_n])
-    spectrum = np.fft.fft(gates, axis=1)
-    orders = np.fft.fftfreq(PUMP_STEPS, 1.0 / PUMP_STEPS)
-    slope = np.real(np.fft.ifft(spectrum * 2j * math.pi * orders * lo_hz, axis=1))
-    gate_lo = 2.0 * (conductance.complex_harmonics(drive.gate_p, 1)[1]
-                     - conductance.complex_harmonics(drive.gate_n, 1)[1])
+    slope, gate_lo = gate_terms(drive.gate_p, drive.gate_n, lo_hz)
 
     frequencies = needed_frequencies(lo_hz, if_list)
     amplifier = blocks.amplifier_ac(runner, frequencies)

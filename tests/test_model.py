@@ -151,6 +151,18 @@ def test_swapped_phase_in_the_record_converts_nothing(tmp_path):
     assert abs(over_emf(mixer_of(pump.conductance, RESISTIVE_LOAD))) < 1e-6
 
 
+def test_lo_feedthrough_of_one_gate_capacitance():
+    # 10 fF from g_p into ifq_p alone, 100 ohm on each IF node: the IF pair
+    # carries R C w A of a gate swing of amplitude A, against 2 A across the gates
+    amplitude, capacitance, load = 0.3, 10e-15, 100.0
+    gate_p = amplitude * np.cos(THETA)
+    mixer = mixer_of(np.zeros((model.PUMP_STEPS, 4, 4)), RESISTIVE_LOAD)
+    mixer.gate_slope, mixer.gate_lo = model.gate_terms(gate_p, -gate_p, LO_HZ)
+    mixer.gate_c[PORTS.index("ifq_p"), 0, :] = capacitance
+    expected = 2.0 / (load * capacitance * 2 * math.pi * LO_HZ)
+    assert model.lo_feedthrough_db(mixer) == pytest.approx(db(expected), abs=0.01)
+
+
 # ----------------------------------------------------------------------
 # noise
 # ----------------------------------------------------------------------

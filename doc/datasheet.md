@@ -222,9 +222,11 @@ The model leaves out three effects. The gates are taken as AC ground for the RF,
 against about 140 fF of gate load nearly makes them. The IF amplifier is taken as linear, so nothing
 that it mixes itself reaches the model. Sidebands beyond the ninth are cut, which the tests of the
 model bound at 0.3 percent of gain for a square drive. Only the gain is held to the transistors. The
-model's isolation estimates (91.6, 87.3 and 95.7 dB RF-to-IF, 113.5, 113.7 and 110.3 dB LO-to-IF at tt, ss
-and ff) lie up to 20 dB above the transistors' matched figures (71.7, 78.1 and 77.2 dB; 105.4, 114.2 and
-102.9 dB), so they are printed and not used.
+model's isolation estimates, from `signoff sim signoff/mixer.toml pump --corner tt,ss,ff --samples 0`
+(extracted cells), are printed and not used. Its LO-to-IF estimate (107.5, 107.7 and 104.2 dB at tt, ss
+and ff) lies within 6.5 dB of the transistors' matched figures of the extracted run (105.4, 114.2 and
+102.9 dB), but its RF-to-IF estimate (91.6, 87.3 and 95.7 dB) lies 9 to 20 dB above theirs (71.7, 78.1
+and 77.2 dB).
 
 The table below gives the CPU time of one corner of the model bench, single-threaded, from the
 extracted run. The model takes about half the time of the transistor bench that it predicts, and most
