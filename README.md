@@ -101,9 +101,9 @@ signoff/pending. It is the test command of CI.
 | `make plots` | the PNGs of doc/ from the last sign-off run, `make sweeps` and `make gds` (needs matplotlib) |
 | `make triode-fit`, `make sizing` | the switch unit's triode fit, and the corner table, width study and isolation budget |
 
-On a clean clone of this version with an empty HOME, `bash .ci/run` took 1119 s of wall time on 8
-cores: 148 Python tests, the drawings, the rule script and the three sign-off runs, each ending SIGNOFF
-PASS, of which the mixer's spec check took 1011 s and its two planted faults 38 s.
+On a clean clone of this version with an empty HOME, `bash .ci/run` took 866 s of wall time on 8
+cores: 149 Python tests, the drawings, the rule script and the three sign-off runs, each ending SIGNOFF
+PASS, of which the mixer's spec check took 790 s and its two planted faults 26 s.
 
 ## 5. Open items
 
