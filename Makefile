@@ -7,7 +7,7 @@ CORNER   ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings sweeps mismatch clean
+.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings sweeps mismatch typical-iq iq-mismatch clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
@@ -106,3 +106,20 @@ layout-png:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------
+# I/Q pair
+# ----------------------------------------------------------------------
+typical-iq: gds
+	signoff sim signoff/mixer_iq.toml iq --corner tt --samples 0
+
+# The 30-sample runs of the iq bench at ss and ff, outside CI. The record
+# in doc/ is written even when a sample misses or fails.
+IQ_MISMATCH_SIM := signoff sim signoff/mixer_iq.toml iq --corner ss,ff --samples 30 -j 6 --out build/iq_mismatch
+
+iq-mismatch: gds
+	@mkdir -p build
+	$(IQ_MISMATCH_SIM) > build/iq_mismatch.log 2>&1; \
+	status=$$?; \
+	$(PYTHON) -m pumice_quad.iq_mismatch build/iq_mismatch/spec doc/iq_mismatch.md "$(IQ_MISMATCH_SIM)" || status=1; \
+	exit $$status

@@ -38,14 +38,14 @@ cifn    if_n    0       300f
 .save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.g_p) v(xdut.g_n) v(vdd) i(vdd)
 
 * ----------------------------------------------------------------------
-* run: 50 ns to settle, 40 ns of record
+* run: 50 ns to settle, 20 ns of record (two IF periods)
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2p 90n 49n 4p
+tran 2p 70n 49n 4p
 let rfd  = v(rf_p) - v(rf_n)
 let ifd  = v(if_p) - v(if_n)
 let god  = v(xdut.g_p) - v(xdut.g_n)

@@ -13,7 +13,8 @@ ren          en_src   en       100
 
 * ------------------------------------------------------------------ blocks
 xpd          en       en_i     pd_i     charge_i charge_n g_p g_n vdd 0 power_down
-xamp         ifq_p    ifq_n    if_p     if_n     en_i     pd_i     charge_i charge_n vdd 0 if_amp
+xref         tail_gate beta_p  vdd_bias bias     clk_bias en_i     pd_i     charge_i vdd 0 if_reference
+xamp         ifq_p    ifq_n    if_p     if_n     tail_gate beta_p  vdd_bias bias     charge_i charge_n vdd 0 if_amp
 * quad gate and IF node loads
 cgate_p      g_p      0        0.5p
 cgate_n      g_n      0        0.5p
@@ -25,23 +26,23 @@ cload_n      if_n     0        300f
 * ------------------------------------------------------------------ zero-current hold
 * Bench switches hold both mirror gates off until 300 ns and then let go.
 vhold        hold     0        pwl(0 1 300n 1 301n 0)
-shold_n      xamp.beta_n 0     hold     0        hold_switch
-shold_p      xamp.beta_p vdd   hold     0        hold_switch
+shold_n      xref.beta_n 0     hold     0        hold_switch
+shold_p      beta_p   vdd      hold     0        hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * ------------------------------------------------------------------ tail current sense
 * The tail is read through a one-finger copy held at the tail gate and drain voltages,
-* because a bench cannot break a net inside the cell. The tail has 70 such fingers.
+* because a bench cannot break a net inside the cell. The tail has 140 such fingers.
 etail_drain  copy_force 0      xamp.tail 0       1
 vtail_sense  copy_force copy_drain 0
-xtail_copy   copy_drain xamp.tail_gate 0 0 sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtail_copy   copy_drain tail_gate 0 0 sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set num_threads=1
 save i(vtail_sense)
 tran 0.2n 700n
 
-let tail_a = 70*i(vtail_sense)
+let tail_a = 140*i(vtail_sense)
 meas tran tail_end avg tail_a from=650n to=700n
 let tail_ua = tail_end*1e6
 print tail_ua

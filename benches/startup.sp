@@ -35,13 +35,13 @@ cifn    if_n    0       300f
 
 * The ramp runs on a 1 ns step, because nothing switches before the LO
 * arrives; the LO's own breakpoints then bring the step down. The record
-* is the last 40 ns, after 60 ns of LO.
+* is the last 20 ns, after 60 ns of LO.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1n 1.1u 0 1n
+tran 1n 1.08u 0 1n
 let rfd = v(rf_p) - v(rf_n)
 let ifd = v(if_p) - v(if_n)
 let god = v(xdut.g_p) - v(xdut.g_n)

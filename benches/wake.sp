@@ -46,14 +46,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2p 90n 49n 4p
+tran 2p 70n 49n 4p
 let rfd = v(rf_p) - v(rf_n)
 let ifd = v(if_p) - v(if_n)
 wrdata wake_settled.txt rfd ifd
 
 alterparam asleep = 1
 reset
-tran 2p 410n 0 4p
+tran 2p 250n 0 4p
 let rfd = v(rf_p) - v(rf_n)
 let ifd = v(if_p) - v(if_n)
 wrdata wake.txt rfd ifd

@@ -2,7 +2,7 @@
 * if_amp.sp   constant-gm differential IF amplifier
 * ------------------------------------------------------------------
 
-.subckt if_amp ifq_p ifq_n if_p if_n en_i pd_i charge_i charge_n vdd vss
+.subckt if_amp ifq_p ifq_n if_p if_n tail_gate beta_p vdd_bias bias charge_i charge_n vdd vss
 
 * ------------------------------------------------------------------ input coupling and bias
 * Cif against 60 fF to 85 fF of amplifier input costs 0.4 dB to 0.7 dB
@@ -19,8 +19,10 @@ xrdeg_p      source_p     tail                      vss          rppd         w=
 xrdeg_n      source_n     tail                      vss          rppd         w=10u   l=0.2u   b=0                                           $ about 12 ohm, light degeneration
 
 * ------------------------------------------------------------------ loads
-xrload_p     vdd          if_p                      vss          rppd         w=1u    l=5.4u   b=0                                           $ 1.46 kohm, pole near 480 MHz with 300 fF
-xrload_n     vdd          if_n                      vss          rppd         w=1u    l=5.4u   b=0                                           $ 1.46 kohm, pole near 480 MHz with 300 fF
+* The loads are 2 um wide at the same resistance, because the kit draws their sheet and
+* width mismatch over the area, and the gains of an I/Q pair must track within 0.1 dB.
+xrload_p     vdd          if_p                      vss          rppd         w=2u    l=11u    b=0                                           $ 1.46 kohm, pole near 480 MHz with 300 fF
+xrload_n     vdd          if_n                      vss          rppd         w=2u    l=11u    b=0                                           $ 1.46 kohm, pole near 480 MHz with 300 fF
 * Bleed sources carry about 30 percent of the pair current, so the load drop stays near
 * 0.6 V at ff, where the constant-gm tail rises to 1.2 mA and would push the pair into triode.
 xbleed_p     if_p         beta_p       vdd_bias     vdd          sg13_lv_pmos w=20u   l=0.5u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
@@ -40,62 +42,28 @@ xcneut_p     ifa_p        if_p                                   cap_cmim     w=
 xcneut_n     ifa_n        if_n                                   cap_cmim     w=3.3u  l=3.3u
 
 * ------------------------------------------------------------------ tail mirror
-* The ratio is 70 to 8 rather than 64 to 8 because the tail runs at a lower Vds than its diode.
-* The diode is eight fingers, because its threshold mismatch sets the tail current and with
-* it the gain of every part (0.53 dB of gain sigma at ss from a single finger).
-xtail        tail         tail_gate    vss          vss          sg13_lv_nmos w=140u  l=0.3u   ng=70 as=47.6p ad=47.6p ps=327.6u pd=327.6u   $ 0.8 mA at tt
-xtail_diode  tail_gate    tail_gate    vss          vss          sg13_lv_nmos w=16u   l=0.3u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ eight tail fingers
-
-* ------------------------------------------------------------------ beta multiplier
-* The multiplier runs four units of 25 uA in parallel, each its own instance, so the
-* threshold and length draws of its NMOS average over four (0.45 dB of gain sigma at ss
-* from one unit). R is a quarter, so the current density and the gm of a unit stay put.
-xheader      vdd_bias     pd_i         vdd          vdd          sg13_lv_pmos w=40u   l=0.13u  ng=8  as=13.6p ad=13.6p ps=85.44u pd=85.44u   $ 30 mV drop, stacks the mirror leakage in sleep
-xbeta_pd     beta_p       beta_p       vdd_bias     vdd          sg13_lv_pmos w=16u   l=0.5u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 100 uA
-xbeta_pm     beta_n       beta_p       vdd_bias     vdd          sg13_lv_pmos w=16u   l=0.5u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 100 uA
-xtail_feed   tail_gate    beta_p       vdd_bias     vdd          sg13_lv_pmos w=16u   l=0.5u   ng=8  as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 100 uA into the eight diode fingers
-xbeta_n1_1   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u    $ one pair finger at the pair density
-xbeta_n1_2   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
-xbeta_n1_3   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
-xbeta_n1_4   beta_n       beta_n       vss          vss          sg13_lv_nmos w=2.5u  l=0.13u  ng=1  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
-* The K devices are wide fingers. Their lower narrow-width threshold adds a small offset that
-* makes up the cold-corner current lost in the tail mirror output conductance.
-xbeta_nk_1   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ K = 4
-xbeta_nk_2   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
-xbeta_nk_3   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
-xbeta_nk_4   beta_p       beta_n       beta_r       vss          sg13_lv_nmos w=10u   l=0.13u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
-xrbeta       beta_r       vss                       vss          rppd         w=4u    l=15.2u  b=0                                           $ same rppd as the loads, so gm follows 1/R
-
-* ------------------------------------------------------------------ input bias replica
-xbias_feed   bias         beta_p       vdd_bias     vdd          sg13_lv_pmos w=8u    l=0.5u   ng=4  as=2.72p ad=2.72p ps=18.72u pd=18.72u   $ 50 uA, recharges the inputs after the pulse
-xreplica     bias         bias         replica      vss          sg13_lv_nmos w=5u    l=0.13u  ng=2  as=1.7p  ad=1.7p  ps=11.36u pd=11.36u   $ two pair fingers at the pair density
-xrsat        replica      vss                       vss          rppd         w=1u    l=26u    b=0                                           $ about 0.3 V, tracks the tail saturation voltage
-
-* ------------------------------------------------------------------ start-up
-* The sense device watches beta_n, so the kick acts whenever the reference is dead,
-* not only after an enable edge.
-xstart_up    start        pd_i         vdd          vdd          sg13_lv_pmos w=0.15u l=2u     ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u  $ about 3 uA pull-up
-xstart_sense start        beta_n       vss          vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u    $ wins over the pull-up at any corner
-xstart_kick  beta_p       start        vss          vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-
-* ------------------------------------------------------------------ power-down
-xoff_p       beta_p       en_i         vdd          vdd          sg13_lv_pmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xoff_beta    beta_n       pd_i         vss          vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xoff_tail    tail_gate    pd_i         vss          vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xoff_bias    bias         pd_i         vss          vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xoff_start   start        pd_i         vss          vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* The ratio is 140 to 16 rather than 128 to 16 because the tail runs at a lower Vds than its diode.
+* The tail is fourteen instances, because the kit draws the length once per instance and one
+* 70-finger tail gave 0.15 dB of I/Q gain sigma at ss. The tail and its diode were then doubled
+* in width at the same ratio, so that their threshold draw over the area drops by the root of two.
+xtail_1      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u   $ 0.8 mA at tt in all fourteen
+xtail_2      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_3      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_4      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_5      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_6      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_7      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_8      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_9      tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_10     tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_11     tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_12     tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_13     tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
+xtail_14     tail         tail_gate    vss          vss          sg13_lv_nmos w=20u   l=0.3u   ng=10 as=6.8p  ad=6.8p  ps=46.8u  pd=46.8u
 
 * ------------------------------------------------------------------ fast charge
-* While charge_i is high, a copy of the bias replica at four times its current drives bias,
-* the bypass switches short the bias resistors and the clamps hold ifq at vss, so both Cif
-* charge within the pulse. The copy shares the replica drain and density, so bias does not
-* step when it drops out. Its gate is switched rather than its source to keep the ratio.
-xboost       bias         boost_gate   vdd_bias     vdd          sg13_lv_pmos w=32u   l=0.5u   ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ 190 uA at tt
-xboost_on    boost_gate   charge_i     beta_p       vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u    $ NMOS passes beta_p at ss
-xboost_off   boost_gate   charge_i     vdd_bias     vdd          sg13_lv_pmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xboost_diode bias         bias         boost_source vss          sg13_lv_nmos w=20u   l=0.13u  ng=8  as=6.8p  ad=6.8p  ps=45.44u pd=45.44u
-xboost_sw    boost_source charge_i     boost_res    vss          sg13_lv_nmos w=8u    l=0.13u  ng=2  as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xrboost      boost_res    vss                       vss          rppd         w=4u    l=24u    b=0                                           $ shortened for the switch drop
+* While charge_i is high, the reference boosts bias, the bypass switches short the bias
+* resistors and the clamps hold ifq at vss, so both Cif charge within the pulse.
 xbypass_p    ifa_p        charge_n     bias         vdd          sg13_lv_pmos w=6u    l=0.13u  ng=1  as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xbypass_n    ifa_n        charge_n     bias         vdd          sg13_lv_pmos w=6u    l=0.13u  ng=1  as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xclamp_p     ifq_p        charge_i     vss          vss          sg13_lv_nmos w=2u    l=0.13u  ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u

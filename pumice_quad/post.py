@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pumice_quad import fft
+from pumice_quad import fft, iq
 
 RF_HZ = 2.4e9
 LO_HZ = 2.5e9
@@ -46,7 +46,7 @@ def gain_figures(data, start, stop):
 
 def mixer(folder):
     data = fft.read_record(folder / "mixer.txt")
-    start, stop = 50e-9, 90e-9
+    start, stop = 50e-9, 70e-9
     figures = gain_figures(data, start, stop)
     figures["power_mw"] = 1e3 * fft.mean(data["time"], data["psup"], start, stop)
     return figures
@@ -60,7 +60,7 @@ def quad(folder):
 
 def startup(folder):
     data = fft.read_record(folder / "startup.txt")
-    figures = gain_figures(data, 1.06e-6, 1.10e-6)
+    figures = gain_figures(data, 1.06e-6, 1.08e-6)
     return {name: figures[name] for name in ("cg_db", "lo_gate_mv")}
 
 
@@ -68,25 +68,27 @@ def startup(folder):
 # wake: gain frame by frame against a settled run
 # ----------------------------------------------------------------------
 
-def frame_gains(data, start, stop, step):
+def window_gain(data, start, stop, output="ifd"):
     time = data["time"]
+    if output not in data:
+        raise fft.RecordError(f"record has no {output} column")
+    return fft.ratio_db(fft.amplitude(time, data[output], IF_HZ, start, stop),
+                        fft.amplitude(time, data["rfd"], RF_HZ, start, stop))
+
+
+def frame_gains(data, start, stop, step, output="ifd", gain=window_gain):
     starts, gains = [], []
     frame_start = start
     while frame_start + FRAME <= stop + 1e-15:
-        rf_in = fft.amplitude(time, data["rfd"], RF_HZ, frame_start, frame_start + FRAME)
-        if_out = fft.amplitude(time, data["ifd"], IF_HZ, frame_start, frame_start + FRAME)
         starts.append(frame_start)
-        gains.append(fft.ratio_db(if_out, rf_in))
+        gains.append(gain(data, frame_start, frame_start + FRAME, output))
         frame_start += step
     return np.array(starts), np.array(gains)
 
 
 def wake_record(folder):
     """Settled gain, and the frame gains of the wake run after the enable edge."""
-    settled_data = fft.read_record(folder / "wake_settled.txt")
-    settled = fft.ratio_db(
-        fft.amplitude(settled_data["time"], settled_data["ifd"], IF_HZ, 50e-9, 90e-9),
-        fft.amplitude(settled_data["time"], settled_data["rfd"], RF_HZ, 50e-9, 90e-9))
+    settled = window_gain(fft.read_record(folder / "wake_settled.txt"), 50e-9, 70e-9)
 
     data = fft.read_record(folder / "wake.txt")
     end = data["time"][-1]
@@ -104,7 +106,55 @@ def wake(folder):
     }
 
 
-BENCHES = {"mixer": mixer, "quad": quad, "startup": startup, "wake": wake}
+# ----------------------------------------------------------------------
+# I/Q pair
+# ----------------------------------------------------------------------
+
+IQ_SETTLE_S = 30e-9
+IQ_RECORD_S = 20e-9
+LATE_LO_S = 110e-9
+
+
+def iq_bench(folder):
+    data = fft.read_record(folder / "iq.txt")
+    start, stop = IQ_SETTLE_S, IQ_SETTLE_S + IQ_RECORD_S
+    figures = iq.iq_figures(data, start, stop)
+    figures["power_mw"] = 1e3 * fft.mean(data["time"], data["psup"], start, stop)
+    return figures
+
+
+def iq_wake(folder):
+    settled_data = fft.read_record(folder / "iq_wake_settled.txt")
+    data = fft.read_record(folder / "iq_wake.txt")
+    end = data["time"][-1]
+    figures, settle_times = {}, []
+    for channel in ("i", "q"):
+        output = f"if{channel}d"
+        settled = iq.channel_gain_db(settled_data, output, IQ_SETTLE_S, IQ_SETTLE_S + IQ_RECORD_S)
+        starts, gains = frame_gains(data, ENABLE_S, end, 2.5e-9, output, iq.channel_gain_db)
+        settle = fft.settle_time(starts, gains, settled, 1.0, end)
+        settle_times.append(settle)
+        figures[f"wake_{channel}_ns"] = 1e9 * (settle - ENABLE_S)
+        figures[f"settled_cg_{channel}_db"] = settled
+    figures["wake_ns"] = 1e9 * (iq.later_settle(settle_times) - ENABLE_S)
+    return figures
+
+
+def iq_late(folder):
+    data = fft.read_record(folder / "iq_late.txt")
+    start = LATE_LO_S + IQ_SETTLE_S
+    figures = iq.iq_figures(data, start, start + IQ_RECORD_S)
+    return {name: figures[name] for name in ("iq_gain_db", "cg_i_db", "cg_q_db", "irr_db")}
+
+
+def iq_sleep(folder):
+    data = fft.read_record(folder / "iq_sleep.txt")
+    devices = iq.mos_terminals(Path("cells/lo_divider.sp").read_text())
+    return {"divider_stress_v": iq.gate_stress(data, devices)}
+
+
+BENCHES = {"mixer": mixer, "quad": quad, "startup": startup, "wake": wake,
+           "iq": iq_bench, "iq_wake": iq_wake, "iq_late": iq_late, "iq_sleep": iq_sleep}
 
 
 def main(argv):

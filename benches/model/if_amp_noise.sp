@@ -15,6 +15,7 @@ vsig    sig_p   0       dc 0 ac 1
 rtp     sig_p   ifq_p   {rterm} noisy=0
 rtn     ifq_n   0       {rterm} noisy=0
 
-xif     ifq_p ifq_n if_p if_n en_i pd_i charge_i charge_n vdd 0    if_amp
+xref    tail_gate beta_p vdd_bias bias clk_bias en_i pd_i charge_i vdd 0    if_reference
+xif     ifq_p ifq_n if_p if_n tail_gate beta_p vdd_bias bias charge_i charge_n vdd 0    if_amp
 cifp    if_p    0       300f
 cifn    if_n    0       300f
