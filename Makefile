@@ -113,9 +113,9 @@ clean:
 typical-iq: gds
 	signoff sim signoff/mixer_iq.toml iq --corner tt --samples 0
 
-# The 30-sample runs of the iq bench at ss and ff, outside CI. The record
-# in doc/ is written even when a sample misses or fails.
-IQ_MISMATCH_SIM := signoff sim signoff/mixer_iq.toml iq --corner ss,ff --samples 30 -j 6 --out build/iq_mismatch
+# The 30-sample runs of the iq bench at tt, ss and ff, outside CI for CPU
+# time. The record in doc/ is written even when a sample misses or fails.
+IQ_MISMATCH_SIM := signoff sim mismatch/iq_mismatch.toml iq --corner tt,ss,ff --samples 30 -j 7 --out build/iq_mismatch
 
 iq-mismatch: gds
 	@mkdir -p build

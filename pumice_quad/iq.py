@@ -103,7 +103,7 @@ def channel_figures(time, rf_in, if_out, gate, lo_pin_hz, start, stop):
     }
 
 
-def channel_gain_db(data, output, start, stop, lo_pin_hz=5e9):
+def channel_gain_db(data, start, stop, output, lo_pin_hz=5e9):
     """Gain of one channel over a window, for the frames of the wake run."""
     if output not in data:
         raise fft.RecordError(f"record has no {output} column")

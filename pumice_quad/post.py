@@ -130,7 +130,7 @@ def iq_wake(folder):
     figures, settle_times = {}, []
     for channel in ("i", "q"):
         output = f"if{channel}d"
-        settled = iq.channel_gain_db(settled_data, output, IQ_SETTLE_S, IQ_SETTLE_S + IQ_RECORD_S)
+        settled = iq.channel_gain_db(settled_data, IQ_SETTLE_S, IQ_SETTLE_S + IQ_RECORD_S, output)
         starts, gains = frame_gains(data, ENABLE_S, end, 2.5e-9, output, iq.channel_gain_db)
         settle = fft.settle_time(starts, gains, settled, 1.0, end)
         settle_times.append(settle)

@@ -243,3 +243,26 @@ def test_decaying_offset_is_not_read_as_if():
     assert fitted["cg_i_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
     assert abs(fitted["phase_error_deg"]) < 0.05
     assert fitted["irr_db"] > 50
+
+
+def wake_records(folder, step_i, step_q):
+    """Settled run and a wake run whose channels reach full gain at their own steps."""
+    settled = pair_record()
+    write_record(folder, "iq_wake_settled.txt", settled, ["time", "rfd", "ifid", "ifqd"])
+    time = np.arange(0.0, 250e-9 + STEP, 4 * STEP)
+    omega = 2 * np.pi * iq.IF_HZ * time
+    rfd = 5e-3 * np.cos(2 * np.pi * 2.4e9 * time)
+    ifid = np.where(time >= step_i, 10e-3, 1e-3) * np.cos(omega)
+    ifqd = np.where(time >= step_q, 10e-3, 1e-3) * np.sin(omega)
+    write_record(folder, "iq_wake.txt", {"time": time, "rfd": rfd, "ifid": ifid, "ifqd": ifqd},
+                 ["time", "rfd", "ifid", "ifqd"])
+
+
+@pytest.mark.parametrize("steps", [(60e-9, 80e-9), (80e-9, 60e-9)])
+def test_post_iq_wake_takes_the_later_channel(tmp_path, capsys, steps):
+    wake_records(tmp_path, *steps)
+    assert post.main(["post", "iq_wake", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # the first frame wholly after the later step ends 10 ns after it
+    assert float(lines["wake_ns"]) == pytest.approx(80.0, abs=0.01)
+    assert min(float(lines["wake_i_ns"]), float(lines["wake_q_ns"])) == pytest.approx(60.0, abs=0.01)

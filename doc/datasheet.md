@@ -15,7 +15,8 @@ chain buffers the LO and drives the gates through MIM capacitors (Cg). The gate 
 resistors (Rb) from a diode-connected replica of a switch unit at a fixed current density, so the
 switch overdrive follows the threshold over process and temperature. Rhigh resistors hold all four
 ring nodes at vss. The IF amplifier is biased at constant transconductance by a beta multiplier whose
-NMOS is a scaled copy of the pair. With enable low the IP draws leakage only, and power-down switches
+NMOS is a scaled copy of the pair. The multiplier, its start-up and the tail diode form the cell
+if_reference, which the I/Q pair shares between its two amplifiers (section 12). With enable low the IP draws leakage only, and power-down switches
 hold the coupling nodes at the levels from which the mixer wakes in a known time.
 
 ```
@@ -64,8 +65,12 @@ schematics with junction areas and estimated wire loads.
 | replica_bias | leaf | iref vgb en_i pd_i vdd vss |
 | mixer_core | parent | rf_p rf_n lod_p lod_n vgb ifq_p ifq_n g_p g_n vss |
 | switch_quad | leaf, drawn | src_p src_n ifq_p ifq_n g_p g_n vss |
-| if_amp | leaf | ifq_p ifq_n if_p if_n en_i pd_i charge_i charge_n vdd vss |
+| if_amp | leaf | ifq_p ifq_n if_p if_n tail_gate beta_p vdd_bias bias charge_i charge_n vdd vss |
+| if_reference | leaf | tail_gate beta_p vdd_bias bias clk_bias en_i pd_i charge_i vdd vss |
 | power_down | leaf | en en_i pd_i charge_i charge_n g_p g_n vdd vss |
+
+The output clk_bias of if_reference feeds the divider of the I/Q pair and is left open in rx_mixer,
+where it carries no current.
 
 ## 3. Operating conditions
 
@@ -315,10 +320,10 @@ each block sees its next stage as its load. Tones are read by a coherent single-
 
 | Bench | Stimulus | Run and reading | Figures |
 | --- | --- | --- | --- |
-| mixer | en high, iref 20 uA, RF 2.5 mV on each antiphase 50 ohm source at 2.4 GHz, LO 300 mV (or the row's lo_amp) on each at 2.5 GHz, 300 fF on each IF output | 90 ns transient, 50 ns to settle, four 10 ns frames | cg_db, lo_if_db, rf_if_db, power_mw, gate_peak_v |
-| wake | as mixer, en and iref rising at 10 ns from power-down | 410 ns transient, gain per 10 ns frame every 2.5 ns, against a settled run | wake_ns, gate_peak_v |
+| mixer | en high, iref 20 uA, RF 2.5 mV on each antiphase 50 ohm source at 2.4 GHz, LO 300 mV (or the row's lo_amp) on each at 2.5 GHz, 300 fF on each IF output | 70 ns transient, 50 ns to settle, two 10 ns frames | cg_db, lo_if_db, rf_if_db, power_mw, gate_peak_v |
+| wake | as mixer, en and iref rising at 10 ns from power-down | 250 ns transient, gain per 10 ns frame every 2.5 ns, against a settled run | wake_ns, gate_peak_v |
 | sleep | en low, iref off, LO and RF applied | 40 ns transient, mean supply current over 20 ns to 40 ns | pd_ua |
-| startup | vdd and iref ramped over 1 us with en high, then LO and RF | 1.1 us transient, gain over the last 40 ns | cg_db, gate_peak_v |
+| startup | vdd and iref ramped over 1 us with en high, then LO and RF | 1.08 us transient, gain over the last 20 ns | cg_db, gate_peak_v |
 | selfbias | each LO first stage with its loop broken between fb and in | .ac, 1 kHz to 10 GHz, both injections | pm_deg |
 | restart | supply and en static, the reference held dead until 300 ns | 700 ns transient, tail current through a one-finger copy | tail_ua, restart_ns |
 | rest | en high, LO and RF sources at rest | operating point of the LO chain | lod_min |
