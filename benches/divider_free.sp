@@ -25,8 +25,8 @@ rlon    los_n   lo_n    50
 * device under test, clock clamps and both mixer cores
 * ----------------------------------------------------------------------
 xdut    lo_p lo_n lod_i_p lod_i_n lod_q_p lod_q_n clk_p clk_n ibias en_i pd_i vddlo 0    lo_buffer_iq
-xclp    clk_p   pd_i    0   0   sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcln    clk_n   pd_i    0   0   sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xclp    clk_p   pd_i    0   0   sg13_lv_nmos w=80u l=0.13u ng=16 as=14.6p ad=13.6p ps=96.8u pd=90u
+xcln    clk_n   pd_i    0   0   sg13_lv_nmos w=80u l=0.13u ng=16 as=14.6p ad=13.6p ps=96.8u pd=90u
 
 xrep    iref vgb en_i pd_i vdd 0                                    replica_bias
 xcore_i rf_i_p rf_i_n lod_i_p lod_i_n vgb ifq_i_p ifq_i_n gi_p gi_n 0    mixer_core

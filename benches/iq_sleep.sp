@@ -38,7 +38,7 @@ cifqn   if_q_n  0       300f
 .save i(vdd) v(xdut.clk_p) v(xdut.clk_n) v(xdut.clk_bias)
 + v(xdut.xlo.div_i_p) v(xdut.xlo.div_i_n) v(xdut.xlo.div_q_p) v(xdut.xlo.div_q_n)
 + v(xdut.xlo.xdiv.m_track) v(xdut.xlo.xdiv.m_hold) v(xdut.xlo.xdiv.s_track) v(xdut.xlo.xdiv.s_hold)
-+ v(xdut.xlo.xdiv.m_top) v(xdut.xlo.xdiv.s_top) v(xdut.pd_i) v(vdd)
++ v(vdd)
 
 * The mean is taken over whole LO periods after 20 ns, because the
 * coupling capacitors pump charge through the clamps while the LO runs.
@@ -63,10 +63,7 @@ let m_track = v(xdut.xlo.xdiv.m_track)
 let m_hold  = v(xdut.xlo.xdiv.m_hold)
 let s_track = v(xdut.xlo.xdiv.s_track)
 let s_hold  = v(xdut.xlo.xdiv.s_hold)
-let m_top   = v(xdut.xlo.xdiv.m_top)
-let s_top   = v(xdut.xlo.xdiv.s_top)
-let pd_i    = v(xdut.pd_i)
 let vdd     = v(vdd)
-wrdata iq_sleep.txt clk_p clk_n ibias i_p i_n q_p q_n m_track m_hold s_track s_hold m_top s_top pd_i vdd
+wrdata iq_sleep.txt clk_p clk_n ibias i_p i_n q_p q_n m_track m_hold s_track s_hold vdd
 .endc
 .end

@@ -35,8 +35,8 @@ rlon    los_n   lo_n    50
 xdut    lo_p lo_n lod_i_p lod_i_n lod_q_p lod_q_n clk_p clk_n ibias en_i pd_i vddlo 0    lo_buffer_iq
 
 * clock clamps of the power-down block
-xclp    clk_p   pd_i    0   0   sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcln    clk_n   pd_i    0   0   sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xclp    clk_p   pd_i    0   0   sg13_lv_nmos w=80u l=0.13u ng=16 as=14.6p ad=13.6p ps=96.8u pd=90u
+xcln    clk_n   pd_i    0   0   sg13_lv_nmos w=80u l=0.13u ng=16 as=14.6p ad=13.6p ps=96.8u pd=90u
 
 * ----------------------------------------------------------------------
 * load: both mixer cores on one replica bias
@@ -60,7 +60,7 @@ rifqn   ifq_q_n 0   20k
 .option reltol=1e-4 method=gear
 .save v(los_p) v(gi_p) v(gi_n) v(gq_p) v(gq_n) v(lod_i_p) v(lod_i_n) v(lod_q_p) v(lod_q_n)
 + v(xdut.div_i_p) v(xdut.div_i_n) v(xdut.div_q_p) v(xdut.div_q_n) v(clk_p) v(clk_n) v(vddlo) i(vddlo)
-+ v(xdut.xdiv.m_track) v(xdut.xdiv.m_hold) v(xdut.xdiv.s_track) v(xdut.xdiv.s_hold) v(xdut.xdiv.m_top) v(xdut.xdiv.s_top) v(ibias) v(pd_i)
++ v(xdut.xdiv.m_track) v(xdut.xdiv.m_hold) v(xdut.xdiv.s_track) v(xdut.xdiv.s_hold) v(ibias) v(pd_i)
 
 * ----------------------------------------------------------------------
 * run: 20 ns to settle, 10 ns of record
@@ -89,13 +89,10 @@ let mt   = v(xdut.xdiv.m_track)
 let mh   = v(xdut.xdiv.m_hold)
 let st   = v(xdut.xdiv.s_track)
 let sh   = v(xdut.xdiv.s_hold)
-let mtop = v(xdut.xdiv.m_top)
-let stop = v(xdut.xdiv.s_top)
-let supply = v(vddlo)
 let bias = v(ibias)
 let psup = -v(vddlo) * i(vddlo)
 let pdi  = v(pd_i)
-wrdata lo_buffer_iq.txt lo gid gqd dip din dqp dqn lip lin lqp lqn ckp ckn mt mh st sh mtop stop supply bias pdi psup
+wrdata lo_buffer_iq.txt lo gid gqd dip din dqp dqn lip lin lqp lqn ckp ckn mt mh st sh bias pdi psup
 
 * mean supply power over 10 ns, whole LO periods at 5 GHz
 let psup_avg = -1

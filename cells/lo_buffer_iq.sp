@@ -13,6 +13,13 @@
 * corner. The taper is coupled and self-biased as well, so its input is
 * centred on its own trip point whatever the DC level of stage1.
 * The first stage is closed by tying fb to in, as in lo_phase.
+*
+* Under mismatch each phase's delay follows the drive of its PMOS devices
+* most, and of those the length draw most, because the threshold of this
+* kit changes steeply with length near 0.13 um. The kit draws length once
+* per instance, so PMOS devices are split into separate instances, and the
+* stage1 PMOS, a mirror of vbp, is at 0.2 um where its current depends far
+* less on length and threshold.
 
 .subckt lo_phase_iq div in fb drive vbp en_i pd_i vdd vss
 
@@ -24,7 +31,8 @@ xpark  in     pd_i   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 
 * stage1
 xn1    stage1 in     vss  vss sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-xp1    stage1 gp     vdd  vdd sg13_lv_pmos w=5u   l=0.13u ng=2 as=1.7p  ad=0.95p ps=11.36u pd=5.76u     $ two fingers of the vbp diode, 50 uA
+xp1a   stage1 gp     vdd  vdd sg13_lv_pmos w=2.5u l=0.2u  ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u     $ two units of the vbp diode, 50 uA
+xp1b   stage1 gp     vdd  vdd sg13_lv_pmos w=2.5u l=0.2u  ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u     $ 1 um2 of gate, little more load on the divider
 xrf    stage1 fb     vss  rhigh w=0.5u l=10u b=0                                                       $ 27 kohm
 
 * taper coupling and self-bias
@@ -34,7 +42,10 @@ xrft   drive  tin    vss  rhigh w=0.5u l=10u b=0                                
 
 * taper
 xn3    drive  tin    foot vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u     $ drives the lo_driver gates
-xp3    drive  tin    vdd  vdd sg13_lv_pmos w=10u  l=0.13u ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
+xp3a   drive  tin    vdd  vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u    $ four instances average the length draw
+xp3b   drive  tin    vdd  vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u    $ at the diffusion area of one 10 um device
+xp3c   drive  tin    vdd  vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+xp3d   drive  tin    vdd  vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 xfoot  foot   en_i   vss  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u     $ lets drive rest at vdd in power-down
 
 * estimated wire load
@@ -55,11 +66,11 @@ xcinp      clk_p  lo_p   cap_cmim w=20u l=20u        $ 0.6 pF against about 0.15
 xcinn      clk_n  lo_n   cap_cmim w=20u l=20u
 
 * divider
-xdiv       clk_p clk_n div_i_p div_i_n div_q_p div_q_n ibias pd_i vdd vss    lo_divider
+xdiv       clk_p clk_n div_i_p div_i_n div_q_p div_q_n ibias vdd vss    lo_divider
 
 * chain bias, 25 uA from one finger of the clock replica
 xmbias     vbp    ibias  vss  vss sg13_lv_nmos w=3u   l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-xpbias     vbp    vbp    vdd  vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u
+xpbias     vbp    vbp    vdd  vdd sg13_lv_pmos w=2.5u l=0.2u  ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u   $ one unit of the stage1 PMOS
 xpoff      vbp    en_i   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ holds every stage1 PMOS off in power-down
 
 * Each phase inverts three times up to lod, so lod_i_p is fed from div_i_n

@@ -171,3 +171,203 @@ below lists each fault that was shown, with its fix and the row or run that now 
      - minor
      - The width study, which needs both, moved to pumice_quad/widths.py.
      - code read
+
+4. Gaps of the signed-off version
+---------------------------------
+
+The signed-off single mixer was run again at conditions that its benches do not cover. Every case passed,
+and the review found the two gaps below in what the datasheet and the rows show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The datasheet gives no linearity (input 1 dB compression point, IIP3), no RF input impedance at the
+       pins and no area, the first figures an integrator reads to place the mixer behind an LNA.
+     - incomplete datasheet
+     - Left to the later work that draws the IF amplifier and its reference, which adds compression and
+       two-tone runs, the input impedance from the transistors and the model, and the area.
+     - not covered yet; later work
+   * - G2
+     - The supply power follows the corner (3.16, 4.72 and 7.50 mW at ss, tt and ff, 8.2 mW at ff with
+       150 mV of LO), because the widened self-biased first LO stages draw a trip-point current that no
+       bias sets. Four such stages would break the pair's power budget.
+     - blocks the pair's power budget
+     - Behind the divider each phase runs its first stage at a bias current set from the reference
+       (section 6) and its devices return to near the first cut's size.
+     - iq_active_power at tt and iq_active_power_lo_range at 150 mV and 600 mV of LO (7.74, 8.13 and
+       8.37 mW in the integration run)
+
+5. Review of the I/Q plan
+-------------------------
+
+The plan of the I/Q pair was reviewed before it was built, by one reviewer with only the specification
+and the plan. The table below gives each fault with the fix that the pair carries and the row or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - In power-down the tail-less divider loses its clock bias while the LO still runs into its input
+       MIMs. At ff and 85 C with 600 mV of LO the clock devices conduct on every LO peak (about 200 uA),
+       and a clock gate at -0.6 V under a drain near 0.85 V sees 1.45 V.
+     - blocks the power-down row and stresses the oxide
+     - power_down_iq holds both clock gates at vss through 80 um NMOS switches. At 20 um the gates still
+       swung 0.2 V and the latches drew 23 uA at ff (design note "Divider current in power-down").
+     - iq_power_down and divider_gate_stress from the iq_sleep bench at ff with 600 mV of LO
+   * - Q2
+     - Two amplifiers with their own references differ by 1.1 dB at the worst of 30 samples, and 4 um by
+       0.13 um clock pairs give 2.4 degrees of divider skew at the worst sample, so the image rejection
+       falls to about 23 dB.
+     - blocks the image rejection at the worst sample
+     - Both amplifiers share if_reference and its tail diode, and their tails are fourteen separate
+       instances (design note "IF amplifier gain tracking in the I/Q pair"). The clock devices are
+       6 um2 each.
+     - if_gain_difference at 30 samples at tt, ss and ff in CI; image_rejection at 30 samples at tt, ss
+       and ff by `make iq-mismatch`
+   * - Q3
+     - The pair toggles from its supply ramp, so the coarse start-up step of the single mixer is lost, and
+       a 400 ns wake run toggles throughout. CI would take 38 to 42 minutes.
+     - fails the CI time aim
+     - 20 ns I/Q record, start-up of the references on the bias cells alone, late LO from a settled supply
+       over 160 ns, 250 ns wake run. The single mixer's records were cut to two IF periods as well. The
+       pair's 30-sample runs still did not fit within 200 CPU minutes beside the single mixer, so they
+       run outside CI (README, section 7).
+     - CI wall and CPU time in the README
+   * - Q4
+     - A divider that runs free above 5.17 GHz costs twice the needed speed and current.
+     - costs power
+     - Sized to run free near 3.0 GHz at tt and 2.75 GHz at ss. At ff it rests in one state with no LO.
+     - iq_gain_band_edge and iq_gain_lo_range at tt, ss and ff
+
+6. Review of the changed I/Q plan
+---------------------------------
+
+While the pair was built, the stages behind the divider changed from the plan: stage1 has separate
+coupling capacitors for its two gates, with its PMOS gate biased from a shared node vbp that the
+reference sets, and the taper is AC-coupled and self-biased with a loop of its own. A second reviewer,
+with only the specification and the changed plan, worked cases through it by hand. The table below
+gives each finding, what was done and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - vbp is set by one finger of the clock-bias replica, so stage1 runs at the clock bias current
+       itself, 28 to 77 uA over the corners rather than 50 uA at each, and its gain at 2.5 GHz at ss falls
+       from about 1.9 to 1.4.
+     - eats a margin
+     - None in the circuit: the plan's text was wrong and the pair's description says the bias follows
+       the reference. The transistors meet the gain at ss with 150 mV of LO (6.01 dB, gate LO 250 mV
+       against 540 mV at tt), so the margin at ss is thinner than at tt and is written in the datasheet.
+     - iq_gain_lo_range at ss
+   * - C2
+     - By hand, the self-biased taper sits 60 mV below both thresholds at ss and its small-signal gain is
+       near 0.1, so it cannot restore a 0.4 to 0.66 V stage1 swing and the gate LO would collapse.
+     - blocks the gain at ss (by hand)
+     - Not borne out by the transistors: the taper switches on its large-signal swing, and at ss the
+       gate LO is 250 to 415 mV and the gain of each channel 6.0 to 6.4 dB at 150 mV to 600 mV of LO
+       and at the band edge. No change was made.
+     - iq_gain, iq_gain_band_edge and iq_gain_lo_range at ss
+   * - C3
+     - Each stage1's current is set open loop by its own PMOS against vbp, and its threshold mismatch moves
+       the phase of its output by 0.45 to 0.75 ps sigma, as much as the whole budget of the chains.
+     - eats the image-rejection margin
+     - Confirmed by 10-sample runs of the LO buffer with the mismatch of one group at a time at tt
+       (phase sigma 0.94 degree from the divider, 0.97 from the stage1 devices, 1.09 from the tapers,
+       0.37 from the drivers). Splitting every chain and divider device into 2 to 4 instances did not
+       help (2.16 degrees over 10 samples), so the threshold term dominates. No fix fitted in this work;
+       the image rejection at the worst of 30 samples is listed as unmet.
+     - image_rejection by `make iq-mismatch` (doc/iq_mismatch.md)
+   * - C4
+     - Power-down parks the clock gates, vbp and the chain inputs at the rails, and only the clock bias
+       current recharges them, so the wake at ss may pass the 100 ns target.
+     - eats a margin
+     - None needed: the wake run gives 47.5, 72.5 and 35 ns at tt, ss and ff against 300 ns.
+     - iq_wake_up
+   * - C5
+     - With 80 um clamps and no header, the clock devices still leak 1 to 2 uA at ff and 85 C with 600 mV
+       of LO, and the clamps add capacitance at the clock gates.
+     - eats the 1 uA target
+     - Kept: the pair draws 2.4 uA at ff, under the 5 uA limit, and the gain at ss rose without the
+       header's drop. The header gave 1.3 uA but put 1.323 V across its own gate.
+     - iq_power_down and divider_gate_stress
+   * - C6
+     - A 30 ns settling span makes each I/Q run 50 ns, and CI with 30 samples at tt exceeds its time aim.
+     - fails the CI time aim
+     - The 30-sample runs moved outside CI. The span is kept, because the gate DC settles through Rb
+       with 7 to 9 ns and the RF-to-IF reading follows it. The late LO stays 100 ns after enable, as its
+       row asks.
+     - CI times in the README
+   * - C7
+     - At ff the divider does not run free, so with no LO the tapers and drivers rest at their trip points
+       and draw about 4.6 mW, and the gates rest near vgb rather than swinging.
+     - minor
+     - Described in the datasheet. The gate peak before and after the LO arrives is held at every
+       corner.
+     - iq_late_lo_gate_peak at ff
+
+The reviewer also found sound the headroom of stage1 and of the divider at ss, the stability of both
+self-bias loops of each phase (slowest time constant 2.4 to 3.8 ns, damping 0.4 to 0.8), the coupling
+between phases through vbp, the divider's own phase spread with 6 um2 clock devices, the power-down
+state of the chains and the drift fit of the I/Q bench. The stage1 loop's margin is also shown by a
+bench (iq_selfbias_margin, 84, 100 and 79 degrees at tt, ss and ff); the taper's loop has no port to
+break in a bench and rests on the reviewer's analysis.
+
+7. Cases met while building the pair
+------------------------------------
+
+The cases below were found while the pair was built, each with a design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 30 20
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - B1
+     - The plan's budget says that 0.2 dB and 2 degrees give 36 dB of image rejection. The formula gives
+       33.6 dB, and 36 dB needs about 1.4 degrees beside 0.2 dB.
+     - The worst-sample targets of the plan still clear the 30 dB limit by 3.6 dB.
+     - test_image_rejection_known_answers
+   * - B2
+     - The first I/Q bench read a decaying DC offset of the IF outputs as IF and gave a matched image
+       rejection of 34 to 37 dB whose sign followed the divider's start (note "I/Q bench settling").
+     - Tones are read by a least-squares fit beside a quadratic drift.
+     - image_rejection_matched; test_decaying_offset_is_not_read_as_if
+   * - B3
+     - A plain self-biased inverter behind the divider has a gain under one at ss (note "I/Q LO chain at
+       the slow corner").
+     - Stage1 with separately coupled gates and a set bias, and a coupled taper (section 6).
+     - iq_gain at ss
+   * - B4
+     - Tail-less latches drew 23 uA in power-down at ff with 600 mV of LO through 20 um clamps (note
+       "Divider current in power-down").
+     - 80 um clamps.
+     - iq_power_down
+   * - B5
+     - Two amplifiers on one reference differed by 0.32 dB at the worst of 30 samples at ss (note "IF
+       amplifier gain tracking in the I/Q pair").
+     - Fourteen tail instances, a 16-finger diode, loads of twice the area.
+     - if_gain_difference

@@ -95,8 +95,6 @@ DEVICES = {
     "s_data_p": ("dip", "dqn", "st"), "s_data_n": ("din", "dqp", "st"),
     "s_cross_p": ("dqp", "dqn", "sh"), "s_cross_n": ("dqn", "dqp", "sh"),
     "replica": ("bias", "bias", None),
-    "m_header": ("pdi", "mtop", "supply"), "s_header": ("pdi", "stop", "supply"),
-    "m_off": ("pdi", "mtop", None), "s_off": ("pdi", "stop", None),
 }
 
 

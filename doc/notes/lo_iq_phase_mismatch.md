@@ -18,6 +18,28 @@ Both parts miss their share. The chains and drivers give about three times their
 
 Each lod edge follows stage1, whose devices are 3 um and 5 um at 0.13 um, the taper at 4 um and 10 um, and the drawn lo_driver. The coupling and self-bias remove the offsets of stage1 and the taper from the duty, but not the mismatch of their drive strength, which moves the rising and the falling edges by different delays. The drivers take part of the same sigma, as the LO phase mismatch of the single mixer showed for lod_p against lod_n.
 
-## 3. Status
+## 3. Attempts
 
-No fix is applied. Larger stage1 and taper devices load the divider and cost chain power, which is at the 1.5 mW target already. The 30-sample run and a split of the chain sigma between stage1, taper and driver come next.
+Two attempts are recorded. The first cut of the pair gave the figures above. A copy with every chain
+and divider device split into 2 to 4 separate instances of the same total size, to average the kit's
+length draw, gave a phase sigma of 2.16 degrees over the same 10 samples (divider alone 0.59 degree),
+so the threshold term over the device area dominates. Runs with the mismatch of one group at a time
+(`mm_ok=0` on every other instance, 10 samples at tt) gave the sigmas below.
+
+| Group | Phase sigma at the gates |
+| --- | --- |
+| Divider | 0.94 degree |
+| Stage1 of the four phases | 0.97 degree |
+| Tapers with their footers | 1.09 degrees |
+| lo_driver, drawn | 0.37 degree |
+| Chain bias | under 0.01 degree |
+
+In the whole pair, `signoff sim signoff/mixer_iq.toml iq --corner tt --samples 30` gave 7 of 30
+samples under 30 dB of image rejection, the lowest 23.5 dB at a phase error of 7.6 degrees.
+
+## 4. Status
+
+No fix is applied. The threshold term halves with four times the gate area of stage1, the taper and
+the clock devices, which loads the divider and raises the chain power above its 1.5 mW share, so it
+needs a power trade against the pair's 10 mW row. The image rejection at the worst of 30 samples stays
+an unmet row of `make iq-mismatch` (doc/iq_mismatch.md) and is listed in signoff/pending.
