@@ -14,12 +14,12 @@
 * centred on its own trip point whatever the DC level of stage1.
 * The first stage is closed by tying fb to in, as in lo_phase.
 *
-* Under mismatch each phase's delay follows the drive of its PMOS devices
-* most, and of those the length draw most, because the threshold of this
-* kit changes steeply with length near 0.13 um. The kit draws length once
-* per instance, so PMOS devices are split into separate instances, and the
-* stage1 PMOS, a mirror of vbp, is at 0.2 um where its current depends far
-* less on length and threshold.
+* Under mismatch each phase's delay follows the length of its PMOS devices
+* most, because the threshold of this kit changes steeply with length near
+* 0.13 um. The kit draws length once per instance, so the PMOS devices are
+* separate instances of the same total diffusion and gate area. A stage1
+* PMOS at 0.2 um halves its share further but costs gain at ss, where the
+* gate LO then fell 17 to 20 percent at 150 mV of LO.
 
 .subckt lo_phase_iq div in fb drive vbp en_i pd_i vdd vss
 
@@ -31,8 +31,10 @@ xpark  in     pd_i   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 
 * stage1
 xn1    stage1 in     vss  vss sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-xp1a   stage1 gp     vdd  vdd sg13_lv_pmos w=2.5u l=0.2u  ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u     $ two units of the vbp diode, 50 uA
-xp1b   stage1 gp     vdd  vdd sg13_lv_pmos w=2.5u l=0.2u  ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u     $ 1 um2 of gate, little more load on the divider
+xp1a   stage1 gp     vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u  $ four units of the vbp diode, 50 uA
+xp1b   stage1 gp     vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u  $ four instances average the length draw
+xp1c   stage1 gp     vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u
+xp1d   stage1 gp     vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u
 xrf    stage1 fb     vss  rhigh w=0.5u l=10u b=0                                                       $ 27 kohm
 
 * taper coupling and self-bias
@@ -70,7 +72,8 @@ xdiv       clk_p clk_n div_i_p div_i_n div_q_p div_q_n ibias vdd vss    lo_divid
 
 * chain bias, 25 uA from one finger of the clock replica
 xmbias     vbp    ibias  vss  vss sg13_lv_nmos w=3u   l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-xpbias     vbp    vbp    vdd  vdd sg13_lv_pmos w=2.5u l=0.2u  ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u   $ one unit of the stage1 PMOS
+xpbias1    vbp    vbp    vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u   $ two units of the stage1 PMOS
+xpbias2    vbp    vbp    vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u
 xpoff      vbp    en_i   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ holds every stage1 PMOS off in power-down
 
 * Each phase inverts three times up to lod, so lod_i_p is fed from div_i_n

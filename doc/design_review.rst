@@ -245,12 +245,12 @@ that covers it.
      - 20 ns I/Q record, start-up of the references on the bias cells alone, late LO from a settled supply
        over 160 ns, 250 ns wake run. The single mixer's records were cut to two IF periods as well. The
        pair's 30-sample runs still did not fit within 200 CPU minutes beside the single mixer, so they
-       run outside CI (README, section 7).
+       run outside CI (README, section 6).
      - CI wall and CPU time in the README
    * - Q4
      - A divider that runs free above 5.17 GHz costs twice the needed speed and current.
      - costs power
-     - Sized to run free near 3.0 GHz at tt and 2.75 GHz at ss. At ff it rests in one state with no LO.
+     - Sized to run free at 2.7 GHz at tt, 2.5 GHz at ss and 3.0 GHz at ff (divider_free bench).
      - iq_gain_band_edge and iq_gain_lo_range at tt, ss and ff
 
 6. Review of the changed I/Q plan
@@ -322,8 +322,9 @@ gives each finding, what was done and what covers it.
      - At ff the divider does not run free, so with no LO the tapers and drivers rest at their trip points
        and draw about 4.6 mW, and the gates rest near vgb rather than swinging.
      - minor
-     - Described in the datasheet. The gate peak before and after the LO arrives is held at every
-       corner.
+     - The case was seen with the load header of the first divider. Without it the divider runs free
+       at ff too (3.0 GHz, divider_free bench). The gate peak before and after the LO arrives is held at
+       every corner.
      - iq_late_lo_gate_peak at ff
 
 The reviewer also found sound the headroom of stage1 and of the divider at ss, the stability of both

@@ -12,13 +12,11 @@ found from the record's own crossings.
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from pumice_quad import fft
+from pumice_quad import fft, post
 
 START_S = 20e-9
 STOP_S = 30e-9
@@ -158,22 +156,7 @@ BENCHES = {"lo_buffer_iq": lo_buffer_iq, "divider_free": divider_free}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m pumice_quad.lo_iq_bench {{{','.join(BENCHES)}}} [RUN_FOLDER]",
-              file=sys.stderr)
-        return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
-    if not folder.is_dir():
-        print(f"lo_iq_bench: no run folder '{folder}'", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except fft.RecordError as error:
-        print(f"lo_iq_bench {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run_bench(argv, BENCHES, "lo_iq_bench")
 
 
 if __name__ == "__main__":

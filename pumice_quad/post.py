@@ -157,22 +157,28 @@ BENCHES = {"mixer": mixer, "quad": quad, "startup": startup, "wake": wake,
            "iq": iq_bench, "iq_wake": iq_wake, "iq_late": iq_late, "iq_sleep": iq_sleep}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m pumice_quad.post {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+def run_bench(argv, benches, program):
+    """Prints the figures of the bench named in argv, from its run folder."""
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: python3 -m pumice_quad.{program} {{{','.join(benches)}}} [RUN_FOLDER]",
+              file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
-        print(f"post: no run folder '{folder}'", file=sys.stderr)
+        print(f"{program}: no run folder '{folder}'", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = benches[argv[1]](folder)
     except fft.RecordError as error:
-        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        print(f"{program} {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run_bench(argv, BENCHES, "post")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@ transceiver. It is built in IHP SG13G2 with sg13_lv devices only and works from 
 CMOS LO buffer and biased by a replica that makes the gate bias track the threshold, feeds a
 degenerated IF amplifier. Its main figure is a conversion gain of 7.5 dB to 8.3 dB that holds across
 corners without trim while the radio sleeps between packets and wakes on demand in under 70 ns.
-doc/datasheet.md is its datasheet.
+A second product, the I/Q pair rx_mixer_iq (section 3), builds two such quads on one LO buffer that
+divides a 5 GHz LO by two. doc/datasheet.md is the datasheet of both.
 
 ## 1. Block diagram
 
@@ -30,38 +31,93 @@ blocks are hand-written SPICE simulated from their schematics.
 ## 2. Results
 
 The table below gives the rows of the specification at the corners tt (1.20 V, 27 C), ss (1.08 V,
--40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Each cell gives the schematic, the extracted
-and the model's figure, from these runs of this version:
-
-- schematic: `signoff sim signoff/mixer.toml mixer wake sleep startup selfbias restart rest
-  --schematic`, every block from its schematic, on the same cells and benches before the model was added;
-- extracted: `signoff run signoff/mixer.toml`, which ended SIGNOFF PASS, with switch_quad and
-  lo_driver from their layouts extracted by Magic (capacitance only);
-- model: the conversion-matrix model bench of the extracted run, from block runs at each corner.
-
-A dash marks a figure that the source does not give. Isolation is read at the worst of 30 fixed-seed
-mismatch samples.
+-40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Each cell gives the extracted and the model's
+figure from `signoff run signoff/mixer.toml` of this version, which ended SIGNOFF PASS, with
+switch_quad and lo_driver from their layouts extracted by Magic (capacitance only), the other blocks
+from their schematics, and the model from block runs at each corner. A dash marks a figure that the
+model does not give. Isolation is read at the worst of 30 fixed-seed mismatch samples. The schematic
+figures of the previous version, before the IF reference was split out, are in the datasheet.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Conversion gain | at least 4 dB | 8.15 / 8.24 / 8.26 dB | 7.42 / 7.52 / 7.53 dB | 8.24 / 8.32 / 8.37 dB |
-| Gain spread over the corners | at most 3 dB (stretch 2 dB) | 0.82 / 0.80 / 0.84 dB | | |
-| LO-to-IF isolation, worst of 30 | at least 30 dB | 70.6 / 65.7 / - dB | | |
-| RF-to-IF isolation, worst of 30 | at least 30 dB | 43.7 / 44.8 / - dB | | |
-| Wake-up to within 1 dB of settled gain | at most 300 ns | 42.5 / 42.5 / - ns | 67.5 / 65.0 / - ns | 30 / 30 / - ns |
-| Active power | at most 10 mW | 4.61 / 4.72 / - mW | | |
-| Power-down current | at most 5 uA | | | 0.71 / 0.71 / - uA |
-| Model against transistors | within 1 dB | | 0.022 dB at tt, 0.018 dB at ss, 0.044 dB at ff | |
-| Noise figure, DSB, model estimate from .noise | at most 12 dB (stretch) | - / - / 11.57 dB | - / - / 11.09 dB | - / - / 12.44 dB |
+| Conversion gain | at least 4 dB | 8.31 / 8.34 dB | 7.42 / 7.44 dB | 8.33 / 8.38 dB |
+| Gain spread over the corners | at most 3 dB (stretch 2 dB) | 0.91 dB | | |
+| LO-to-IF isolation, worst of 30 | at least 30 dB | 65.8 / - dB | 69.8 / - dB | 63.0 / - dB |
+| RF-to-IF isolation, worst of 30 | at least 30 dB | 43.9 / - dB | 44.0 / - dB | 44.7 / - dB |
+| Gain at the worst of 30 samples | at least 4 dB | 7.90 dB | 6.62 dB | 8.05 dB |
+| Wake-up to within 1 dB of settled gain | at most 300 ns | 42.5 ns | 65.0 ns | 30 ns |
+| Active power | at most 10 mW | 4.74 mW | | |
+| Power-down current | at most 5 uA | | | 0.73 uA |
+| Model against transistors | within 1 dB | 0.022 dB | 0.016 dB | 0.053 dB |
+| Noise figure, DSB, model estimate from .noise | at most 12 dB (stretch) | 11.52 dB | 11.14 dB | 12.37 dB |
 
-Every binding row and every row of the project's own is met at tt, ss and ff in both runs. The
-noise-figure stretch target is missed at ff by 0.44 dB, where the IF amplifier makes 87 percent of
-the output noise (design note "Noise figure at the fast corner"); a stretch row gates nothing. The
-datasheet gives the project's own rows (gate peaks, reference restart, LO range, rest state, isolation
-margin and gain at the worst sample at every corner), the mismatch spread, the model's terms and CPU
-time, the noise breakdown, the sweeps and the layouts.
+The locked isolation rows are judged at tt; the rows of the project's own hold them with 6 dB of
+margin at ss and ff. Every binding row and every row of the project's own is met. The noise-figure
+stretch target is missed at ff by 0.37 dB, where the IF amplifier makes most of the output noise
+(design note "Noise figure at the fast corner"); a stretch row gates nothing. Against the previous
+version the gain moved by +0.07, -0.10 and +0.01 dB at tt, ss and ff, inside the gain sigma, because
+the IF amplifier's tail and loads were resized for the I/Q pair (design note "IF amplifier gain
+tracking in the I/Q pair").
 
-## 3. Model
+## 3. I/Q pair
+
+rx_mixer_iq is a quadrature downconverter for a low-IF receiver. Two switch quads, I and Q, take the RF
+from the same pins, each through its own Crf, and one LO buffer drives them 90 degrees apart. The LO
+pins take twice the LO frequency (5.000 to 5.167 GHz over the band), and a current-mode-logic
+divide-by-two of two tail-less latches makes the quadrature. Each of its four outputs goes through a
+coupled stage with a set bias and a coupled, self-biased taper into one of two drawn lo_driver cells.
+The two IF amplifiers share one if_reference and its tail diode, so their gains track. The Q output lags
+the I output by 90 degrees for an RF below the LO.
+
+```
+                 lo_p lo_n (5.0 GHz)
+                      |
+        +-------------v--------------+
+        | lo_buffer_iq               |   lod_i_p/n   +--------------+  ifq_i  +--------+
+        |  Cin, clock bias           |---------------| mixer_core I |--------| if_amp |-- if_i_p, if_i_n
+        |  lo_divider (CML, /2)      |               +--------------+        +--------+
+        |  4 x lo_phase_iq           |   lod_q_p/n   +--------------+  ifq_q  +--------+
+        |  2 x lo_driver             |---------------| mixer_core Q |--------| if_amp |-- if_q_p, if_q_n
+        +----------------------------+               +--------------+        +--------+
+  rf_p, rf_n ------------------------------------------> both cores (each its own Crf)
+  iref -> replica_bias -> vgb to both cores   if_reference -> both tails, clk_bias to the divider
+  en -> power_down_iq -> every block, clamps on both quads' gates and on the divider's clock gates
+```
+
+The table below gives the pair at tt, ss and ff from `signoff run signoff/mixer_iq.toml` of this
+version, which ended SIGNOFF PASS (switch_quad and lo_driver extracted, the other blocks schematic),
+and the worst of 30 fixed-seed mismatch samples from `make iq-mismatch` (doc/iq_mismatch.md), which
+runs outside CI. The image rejection is that of ideal combining of the two IF outputs. No row of the
+pair is locked: its limits are those of the single mixer carried to each channel and the targets of
+the pair's plan.
+
+| Figure | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Gain, I / Q channel | at least 4 dB | 7.51 / 7.52 dB | 6.36 / 6.36 dB | 7.71 / 7.71 dB |
+| Lower channel gain, band edge (RF 2.4835 GHz) | at least 4 dB | 7.51 dB | 6.31 dB | 7.71 dB |
+| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.05 / 6.40 dB | 7.71 / 7.70 dB |
+| Image rejection, matched | at least 40 dB | 72.2 dB | 67.5 dB | 77.7 dB |
+| Gain imbalance / phase error, matched | | 0.002 dB / -0.03 deg | -0.005 dB / -0.03 deg | 0.000 dB / 0.01 deg |
+| Image rejection, worst of 30 | at least 30 dB | 28.0 dB (missed) | 29.3 dB (missed) | 30.7 dB |
+| Phase error sigma over 30 samples | | 2.3 deg | 1.9 deg | 1.8 deg |
+| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 dB | 0.221 dB | 0.046 dB |
+| LO-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 63.3 dB | 71.3 dB | 60.1 dB |
+| RF-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 35.5 dB (margin missed) | 37.7 dB | 41.2 dB |
+| Wake-up of both channels | at most 300 ns | 47.5 ns | 70 ns | 35 ns |
+| Supply power at 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.19 / 8.48 mW | - / 4.95 / - mW | - / 11.65 / - mW |
+| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.44 uA |
+| Divider gate stress in power-down | at most 1.32 V | | | 1.10 V |
+| Gain 30 ns after a late LO / gate peak | at least 4 dB / at most 1.32 V | 7.51 dB / 1.12 V | 6.30 dB / 1.07 V | 7.78 dB / 1.07 V |
+| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 79 deg |
+| Bias error 100 ns after a 1 us ramp | at most 10 percent | 0.8 % | 2.1 % | 0.3 % |
+
+Every row of signoff/mixer_iq.toml is met. The image rejection at the worst of 30 samples misses
+30 dB at tt and ss: the I/Q phase spreads with the threshold mismatch of the divider and of the stages
+behind it (design note "I/Q phase under mismatch"), and the gain imbalance stays under 0.3 dB. The
+power at ff (11.65 mW) is above the 10 mW that the single mixer's row sets at tt, and is given for the
+integrator's budget. Both misses stand in signoff/pending.
+
+## 4. Model
 
 The model (pumice_quad/model.py) takes the gate waveform from a run of the mixer with its LO alone,
 the conductance and capacitance of every terminal pair of the extracted quad from .ac runs at 128 steps
@@ -70,8 +126,9 @@ and the fixed elements of the ring at the kit's values for the corner. It solves
 over nine LO sidebands on each side. No term is fitted to the whole mixer. `make sweeps` uses it for
 the band, the IF, the LO amplitude and temperature (doc/sweeps.md).
 
-The table below gives the CPU time of one corner, single-threaded, in the model bench of the extracted
-run: the model's block runs and solution, against the mixer bench on transistors that it predicts.
+The table below gives the CPU time of one corner, single-threaded, in the model bench of the previous
+version's extracted run, on an otherwise idle machine: the model's block runs and solution, against the
+mixer bench on transistors (then with a 40 ns record) that it predicts.
 
 | Corner | Model | Mixer bench on transistors |
 | --- | --- | --- |
@@ -79,7 +136,7 @@ run: the model's block runs and solution, against the mixer bench on transistors
 | ss | 31.2 s | 53.1 s |
 | ff | 28.9 s | 56.1 s |
 
-## 4. Running
+## 5. Running
 
 The sign-off command `signoff` is a tool that this project needs. It is installed on the build
 machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
@@ -100,17 +157,28 @@ signoff/pending. It is the test command of CI.
 | `make mismatch` | lowest, mean, sigma and highest of the mixer bench's figures over the last sign-off run's samples |
 | `make plots` | the PNGs of doc/ from the last sign-off run, `make sweeps` and `make gds` (needs matplotlib) |
 | `make triode-fit`, `make sizing` | the switch unit's triode fit, and the corner table, width study and isolation budget |
+| `make typical-iq` | the I/Q pair's iq bench at tt, with its figures |
+| `make iq-mismatch` | the pair's iq bench at 30 samples at tt, ss and ff, outside CI, into doc/iq_mismatch.md |
 
 On a clean clone of this version with an empty HOME, `bash .ci/run` took 866 s of wall time on 8
 cores: 149 Python tests, the drawings, the rule script and the three sign-off runs, each ending SIGNOFF
 PASS, of which the mixer's spec check took 790 s and its two planted faults 26 s.
 
-## 5. Open items
+## 6. Open items
 
-signoff/pending is empty: every row of the specification is built and met, and the model and both
-planted circuit faults are in place. Not run or not checked: antenna rules, density rules and wire
-resistance (the sign-off extracts capacitance only); if_amp, replica_bias and power_down are not
-drawn, so every row of the mixer simulates them from their schematics, and the sign-off report labels
-the mixer's rows "met on the schematic" for that reason; mismatch is not simulated in the
-configurations of the two drawn cells, in the model bench or in the crossings. The noise figure is an
-estimate, because ngspice has no periodic noise analysis.
+signoff/pending lists two rows of the I/Q pair that run outside CI in `make iq-mismatch`: the image
+rejection at the worst of 30 samples (28.0 dB at tt and 29.3 dB at ss against 30 dB), and the 6 dB
+margin row of the RF-to-IF isolation at tt (35.5 dB against 36 dB, with the 30 dB limit met). The
+30-sample runs of the pair are outside CI because, beside the single mixer, they would take the whole
+of .ci/run past 200 CPU minutes; in CI the short .ac bench of the two amplifiers holds their share of
+the image rejection at 30 samples at every corner. Every row of the specification is met, and the
+single mixer's and the pair's configurations end SIGNOFF PASS.
+
+Not run or not checked: antenna rules, density rules and wire resistance (the sign-off extracts
+capacitance only); only switch_quad and lo_driver are drawn, so every other block is simulated from
+its schematic, and the sign-off reports label those rows "met on the schematic"; mismatch is not
+simulated in the configurations of the two drawn cells, in the model bench or in the crossings; the
+crossings were not run on the I/Q pair; the taper's self-bias loop in each phase of the pair has no
+port to break in a bench, and its stability rests on a hand analysis (doc/design_review.rst, section
+6). The noise figure is an estimate, because ngspice has no periodic noise analysis. The datasheet
+still lacks linearity, input impedance and area (gap G1 of the design review), which later work adds.

@@ -96,7 +96,10 @@ as given in the second table.
 
 ## 4. Electrical characteristics
 
-The figures of this section come from three runs of this version:
+The figures of sections 4 to 9 come from runs of the version before the IF reference was split out of
+the amplifier and its tail and loads were resized for the I/Q pair. This version's `signoff run
+signoff/mixer.toml` (extracted) moves the gain by +0.07, -0.10 and +0.01 dB at tt, ss and ff and
+gives the figures of the README, section 2. The earlier runs were:
 
 - extracted: `signoff run signoff/mixer.toml`, with switch_quad and lo_driver simulated from their
   layouts extracted by Magic (capacitance only) and the other blocks from their schematics. It ended
@@ -335,3 +338,116 @@ each block sees its next stage as its load. Tones are read by a coherent single-
 The CPU time of one run at tt, single-threaded, is about 56 s for the mixer bench, 210 s for wake,
 53 s for startup, 13 s for sleep, 5 s for restart, 2 s for rest, 1 s for selfbias, 85 s for model and
 30 s for pump.
+
+## 12. I/Q pair
+
+### 12.1 Description
+
+rx_mixer_iq is the quadrature version of the IP. Two switch quads, I and Q, each with its own Crf, take
+the RF from the same pins, and one LO buffer drives them 90 degrees apart. The LO pins take twice the
+LO frequency, and a current-mode-logic divide-by-two of two tail-less latches (lo_divider) makes the
+quadrature: the master latch gives I, and the slave, clocked on the other phase, gives Q half a clock
+period later. The clock common mode comes from a replica diode fed by the clock bias output of
+if_reference, so the divider's current follows the constant-gm reference. Each divider output is
+coupled into a stage1 whose NMOS gate is self-biased and whose PMOS gate is biased from the same
+reference, then into a coupled, self-biased taper and one input of a drawn lo_driver. One replica_bias
+gives vgb to both quads, and both IF amplifiers mirror their tails from the one tail diode of a shared
+if_reference. With no LO the divider runs free at 2.7 GHz at tt, 2.5 GHz at ss and 3.0 GHz at ff
+(divider_free bench). At ss its free-running swing is too small for the chains, whose outputs then
+toggle at about 1.1 GHz.
+
+### 12.2 Pins
+
+The top cell rx_mixer_iq has the pins below, in this order. The RF, enable, reference and supply pins
+are those of rx_mixer.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| rf_p, rf_n | input | RF, 2.400 GHz to 2.4835 GHz, from two antiphase 50 ohm sources |
+| lo_p, lo_n | input | LO at twice the LO frequency, 5.000 GHz to 5.167 GHz, 150 mV to 600 mV on each 50 ohm source |
+| if_i_p, if_i_n | output | I channel IF, 100 MHz, 300 fF per side |
+| if_q_p, if_q_n | output | Q channel IF, lagging I by 90 degrees for an RF below the LO, 300 fF per side |
+| en, iref, vdd, vss | | as rx_mixer |
+
+The cells below are added for the pair. The others are those of rx_mixer.
+
+| Cell | Kind | Ports |
+| --- | --- | --- |
+| rx_mixer_iq | parent | rf_p rf_n lo_p lo_n if_i_p if_i_n if_q_p if_q_n en iref vdd vss |
+| lo_buffer_iq | parent | lo_p lo_n lod_i_p lod_i_n lod_q_p lod_q_n clk_p clk_n ibias en_i pd_i vdd vss |
+| lo_phase_iq | parent, in lo_buffer_iq.sp | div in fb drive vbp en_i pd_i vdd vss |
+| lo_divider | leaf | clk_p clk_n i_p i_n q_p q_n ibias vdd vss |
+| power_down_iq | parent | en en_i pd_i charge_i charge_n g_i_p g_i_n g_q_p g_q_n clk_p clk_n vdd vss |
+
+### 12.3 Electrical characteristics
+
+The operating conditions are those of section 3 with the LO frequencies above. The table below gives
+the figures from `signoff run signoff/mixer_iq.toml`, which ended SIGNOFF PASS, with switch_quad and
+lo_driver extracted and the other blocks from their schematics, without mismatch.
+
+| Figure | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Gain, I / Q channel | at least 4 dB | 7.51 / 7.52 dB | 6.36 / 6.36 dB | 7.71 / 7.71 dB |
+| Lower channel gain at the band edge | at least 4 dB | 7.51 dB | 6.31 dB | 7.71 dB |
+| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.05 / 6.40 dB | 7.71 / 7.70 dB |
+| Image rejection | at least 40 dB | 72.2 dB | 67.5 dB | 77.7 dB |
+| LO-to-IF / RF-to-IF isolation, lower channel | | 107.4 / 79.1 dB | 101.9 / 64.2 dB | 102.6 / 83.9 dB |
+| Gate LO amplitude | | 542 mV | 379 mV | 597 mV |
+| Supply power, 300 mV of LO | at most 10 mW at tt | 8.19 mW | 4.95 mW | 11.65 mW |
+| Supply power, 150 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.48 mW | | |
+| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 79 deg |
+
+The gate LO at ss is 70 percent of that at tt, and 46 percent with 150 mV of LO, so the pair's gain
+margin is smallest at the slow corner with a weak LO. The power at ff exceeds 10 mW, which the single
+mixer's row sets at tt only.
+
+### 12.4 Mismatch
+
+The table below gives the spread over 30 fixed-seed mismatch samples from `make iq-mismatch`
+(doc/iq_mismatch.md), outside CI, and the gain difference of the two amplifiers from the if_pair bench
+of the sign-off run.
+
+| Figure | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Image rejection, worst of 30 | at least 30 dB | 28.0 dB | 29.3 dB | 30.7 dB |
+| Phase error, sigma | | 2.3 deg | 1.9 deg | 1.8 deg |
+| Gain imbalance, sigma | | 0.057 dB | 0.099 dB | 0.029 dB |
+| Lower channel gain, worst of 30 | at least 4 dB | 6.96 dB | 5.16 dB | 7.27 dB |
+| LO-to-IF isolation, worst of 30 | at least 36 dB | 63.3 dB | 71.3 dB | 60.1 dB |
+| RF-to-IF isolation, worst of 30 | at least 36 dB | 35.5 dB | 37.7 dB | 41.2 dB |
+| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 dB | 0.221 dB | 0.046 dB |
+
+The image rejection at the worst sample is set by the I/Q phase, which spreads with the threshold
+mismatch of the divider and of the stages behind it in about equal parts (design note "I/Q phase
+under mismatch"). It misses 30 dB at tt and ss, and the RF-to-IF margin row misses 36 dB at tt.
+
+### 12.5 Wake-up and power-down
+
+With en low and iref off the divider's clock gates are held at vss by 80 um switches, the chains park
+with their drivers' PMOS off, and both quads' gates and lod are held at vss. The table below gives the
+wake, power-down and start-up figures of the sign-off run.
+
+| Figure | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Wake-up of both channels to 1 dB of settled gain | at most 300 ns | 47.5 ns | 70 ns | 35 ns |
+| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.44 uA |
+| Divider gate-to-drain or gate-to-source in power-down | at most 1.32 V | | | 1.10 V |
+| Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.51 dB | 6.30 dB | 7.78 dB |
+| Quad gate peak through that run | at most 1.32 V | 1.12 V | 1.07 V | 1.07 V |
+| Reference and clock bias error 100 ns after a 1 us ramp | at most 10 percent | 0.8 % | 2.1 % | 0.3 % |
+
+### 12.6 Bench conditions
+
+The benches of the pair are listed below. The I/Q records are read by a least-squares fit at the known
+tone frequencies beside a quadratic drift (pumice_quad/iq.py), because the IF outputs carry a DC offset
+from the start that decays through the Cif bias resistors.
+
+| Bench | Stimulus | Run and reading | Figures |
+| --- | --- | --- | --- |
+| iq | en high, iref 20 uA, RF 2.5 mV on each source 100 MHz below the quad LO, LO 300 mV (or lo_amp) at 5 GHz (or lo_hz) | 50 ns transient, 30 ns to settle, 20 ns record | cg_i_db, cg_q_db, gain_imbalance_db, phase_error_deg, irr_db, lo_if_db, rf_if_db, power_mw |
+| iq_wake | as iq, en and iref rising at 10 ns from power-down | settled run, then a 250 ns transient, gain of each channel per 10 ns frame every 2.5 ns | wake_ns, gate_peak_v |
+| iq_sleep | en low, iref off, LO 600 mV and RF running | 40 ns transient, mean current over 20 ns to 40 ns, gate voltages of every divider device | pd_ua, divider_stress_v |
+| iq_late | asleep on a settled supply, en at 10 ns, LO and RF at 110 ns | 160 ns transient, record 140 ns to 160 ns | iq_gain_db, gate_peak_v |
+| iq_bias_start | vdd ramped over 1 us with en high, bias cells and both amplifiers' tails, a copy of the clock-bias diode | 2.1 us transient, currents at 1.1 us against 2.0 us to 2.1 us | bias_error_pct |
+| iq_selfbias | idle LO, one extra phase broken between fb and in, into a driver and a mixer core | .op and two .ac injections | pm_deg |
+| if_pair | two if_amp on one if_reference, 300 fF loads | .ac at 100 MHz | gain_difference_db |
