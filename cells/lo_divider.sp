@@ -29,7 +29,7 @@ xm_dn1 i_p    q_p    m_track vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57
 xm_dn2 i_p    q_p    m_track vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u  pd=3.76u
 xm_xp  i_n    i_p    m_hold  vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xm_xn  i_p    i_n    m_hold  vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xm_rp  vdd    i_p    vss  rppd  w=1.5u l=9.1u b=0                                                     $ 1.6 kohm, 1.5 um wide for half the mismatch
+xm_rp  vdd    i_p    vss  rppd  w=1.5u l=9.1u b=0                                                     $ 1.6 kohm, 1.5 um wide to cut the width error
 xm_rn  vdd    i_n    vss  rppd  w=1.5u l=9.1u b=0
 
 * ------------------------------------------------------------------

@@ -201,8 +201,8 @@ and the review found the two gaps below in what the datasheet and the rows show.
      - blocks the pair's power budget
      - Behind the divider each phase runs its first stage at a bias current set from the reference
        (section 6) and its devices return to near the first cut's size.
-     - iq_active_power at tt and iq_active_power_lo_range at 150 mV and 600 mV of LO (7.74, 8.13 and
-       8.37 mW in the integration run)
+     - iq_active_power at tt and iq_active_power_lo_range at 150 mV and 600 mV of LO (7.75, 8.16 and
+       8.45 mW in the CI run)
 
 5. Review of the I/Q plan
 -------------------------
@@ -236,8 +236,8 @@ that covers it.
      - Both amplifiers share if_reference and its tail diode, and their tails are fourteen separate
        instances (design note "IF amplifier gain tracking in the I/Q pair"). The clock devices are
        6 um2 each.
-     - if_gain_difference at 30 samples at tt, ss and ff in CI; image_rejection at 30 samples at tt, ss
-       and ff by `make iq-mismatch`
+     - if_gain_difference at 30 samples at tt, ss and ff in CI; image_rejection at 30 samples by
+       `make iq-mismatch` (29.9 dB at tt, unmet; ss and ff not run on this version)
    * - Q3
      - The pair toggles from its supply ramp, so the coarse start-up step of the single mixer is lost, and
        a 400 ns wake run toggles throughout. CI would take 38 to 42 minutes.
@@ -277,16 +277,15 @@ gives each finding, what was done and what covers it.
        from about 1.9 to 1.4.
      - eats a margin
      - None in the circuit: the plan's text was wrong and the pair's description says the bias follows
-       the reference. The transistors meet the gain at ss with 150 mV of LO (6.01 dB, gate LO 250 mV
-       against 540 mV at tt), so the margin at ss is thinner than at tt and is written in the datasheet.
+       the reference. The transistors meet the gain at ss with 150 mV of LO (6.04 dB in the CI run), so the margin at ss is thinner than at tt and is written in the datasheet.
      - iq_gain_lo_range at ss
    * - C2
      - By hand, the self-biased taper sits 60 mV below both thresholds at ss and its small-signal gain is
        near 0.1, so it cannot restore a 0.4 to 0.66 V stage1 swing and the gate LO would collapse.
      - blocks the gain at ss (by hand)
      - Not borne out by the transistors: the taper switches on its large-signal swing, and at ss the
-       gate LO is 250 to 415 mV and the gain of each channel 6.0 to 6.4 dB at 150 mV to 600 mV of LO
-       and at the band edge. No change was made.
+       gate LO is 376 mV with 300 mV of LO and the lower channel gain 6.04 to 6.40 dB from 150 mV to
+       600 mV of LO and at the band edge. No change was made.
      - iq_gain, iq_gain_band_edge and iq_gain_lo_range at ss
    * - C3
      - Each stage1's current is set open loop by its own PMOS against vbp, and its threshold mismatch moves
@@ -294,9 +293,10 @@ gives each finding, what was done and what covers it.
      - eats the image-rejection margin
      - Confirmed by 10-sample runs of the LO buffer with the mismatch of one group at a time at tt
        (phase sigma 0.94 degree from the divider, 0.97 from the stage1 devices, 1.09 from the tapers,
-       0.37 from the drivers). Splitting every chain and divider device into 2 to 4 instances did not
-       help (2.16 degrees over 10 samples), so the threshold term dominates. No fix fitted in this work;
-       the image rejection at the worst of 30 samples is listed as unmet.
+       0.37 from the drivers), with the PMOS length draw leading in the phases. The stage1 and taper PMOS
+       are four instances of two fingers each and the divider's data devices two, at the same areas.
+       The image rejection at the worst of 30 samples at tt rose from 28.0 to 29.9 dB and is listed as
+       unmet (note "I/Q phase under mismatch").
      - image_rejection by `make iq-mismatch` (doc/iq_mismatch.md)
    * - C4
      - Power-down parks the clock gates, vbp and the chain inputs at the rails, and only the clock bias
@@ -308,7 +308,7 @@ gives each finding, what was done and what covers it.
      - With 80 um clamps and no header, the clock devices still leak 1 to 2 uA at ff and 85 C with 600 mV
        of LO, and the clamps add capacitance at the clock gates.
      - eats the 1 uA target
-     - Kept: the pair draws 2.4 uA at ff, under the 5 uA limit, and the gain at ss rose without the
+     - Kept: the pair draws 2.45 uA at ff, under the 5 uA limit, and the gain at ss rose without the
        header's drop. The header gave 1.3 uA but put 1.323 V across its own gate.
      - iq_power_down and divider_gate_stress
    * - C6
@@ -331,7 +331,7 @@ The reviewer also found sound the headroom of stage1 and of the divider at ss, t
 self-bias loops of each phase (slowest time constant 2.4 to 3.8 ns, damping 0.4 to 0.8), the coupling
 between phases through vbp, the divider's own phase spread with 6 um2 clock devices, the power-down
 state of the chains and the drift fit of the I/Q bench. The stage1 loop's margin is also shown by a
-bench (iq_selfbias_margin, 84, 100 and 79 degrees at tt, ss and ff); the taper's loop has no port to
+bench (iq_selfbias_margin, 84, 100 and 78 degrees at tt, ss and ff); the taper's loop has no port to
 break in a bench and rests on the reviewer's analysis.
 
 7. Cases met while building the pair

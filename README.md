@@ -84,38 +84,39 @@ the I output by 90 degrees for an RF below the LO.
   en -> power_down_iq -> every block, clamps on both quads' gates and on the divider's clock gates
 ```
 
-The table below gives the pair at tt, ss and ff from `signoff run signoff/mixer_iq.toml` of this
-version, which ended SIGNOFF PASS (switch_quad and lo_driver extracted, the other blocks schematic),
-and the worst of 30 fixed-seed mismatch samples from `make iq-mismatch` (doc/iq_mismatch.md), which
-runs outside CI. The image rejection is that of ideal combining of the two IF outputs. No row of the
-pair is locked: its limits are those of the single mixer carried to each channel and the targets of
-the pair's plan.
+The table below gives the pair at tt, ss and ff from `signoff run signoff/mixer_iq.toml` in the CI run
+of this version (`bash .ci/run` on a clean clone), which ended SIGNOFF PASS (switch_quad and lo_driver
+extracted, the other blocks schematic), and the worst of 30 fixed-seed mismatch samples at tt from
+`make iq-mismatch` (doc/iq_mismatch.md), which runs outside CI and was stopped after the tt samples for
+time, so ss and ff were not run on this version. The image rejection is that of ideal combining of the
+two IF outputs. No row of the pair is locked: its limits are those of the single mixer carried to each
+channel and the targets of the pair's plan.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Gain, I / Q channel | at least 4 dB | 7.51 / 7.52 dB | 6.36 / 6.36 dB | 7.71 / 7.71 dB |
-| Lower channel gain, band edge (RF 2.4835 GHz) | at least 4 dB | 7.51 dB | 6.31 dB | 7.71 dB |
-| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.05 / 6.40 dB | 7.71 / 7.70 dB |
-| Image rejection, matched | at least 40 dB | 72.2 dB | 67.5 dB | 77.7 dB |
-| Gain imbalance / phase error, matched | | 0.002 dB / -0.03 deg | -0.005 dB / -0.03 deg | 0.000 dB / 0.01 deg |
-| Image rejection, worst of 30 | at least 30 dB | 28.0 dB (missed) | 29.3 dB (missed) | 30.7 dB |
-| Phase error sigma over 30 samples | | 2.3 deg | 1.9 deg | 1.8 deg |
+| Gain, I / Q channel | at least 4 dB | 7.52 / 7.52 dB | 6.36 / 6.35 dB | 7.72 / 7.72 dB |
+| Lower channel gain, band edge (RF 2.4835 GHz) | at least 4 dB | 7.51 dB | 6.30 dB | 7.72 dB |
+| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.04 / 6.40 dB | 7.72 / 7.71 dB |
+| Image rejection, matched | at least 40 dB | 73.3 dB | 70.1 dB | 77.6 dB |
+| Gain imbalance / phase error, matched | | 0.002 dB / -0.02 deg | -0.004 dB / -0.03 deg | 0.000 dB / 0.02 deg |
+| Image rejection, worst of 30 | at least 30 dB | 29.9 dB (missed) | not run | not run |
+| Phase error / gain imbalance sigma over 30 samples | | 2.2 deg / 0.052 dB | not run | not run |
 | IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 dB | 0.221 dB | 0.046 dB |
-| LO-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 63.3 dB | 71.3 dB | 60.1 dB |
-| RF-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 35.5 dB (margin missed) | 37.7 dB | 41.2 dB |
+| LO-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 70.9 dB | not run | not run |
+| RF-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 37.7 dB | not run | not run |
 | Wake-up of both channels | at most 300 ns | 47.5 ns | 70 ns | 35 ns |
-| Supply power at 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.19 / 8.48 mW | - / 4.95 / - mW | - / 11.65 / - mW |
-| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.44 uA |
+| Supply power at 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.16 / 8.45 mW | - / 4.91 / - mW | - / 11.64 / - mW |
+| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.45 uA |
 | Divider gate stress in power-down | at most 1.32 V | | | 1.10 V |
-| Gain 30 ns after a late LO / gate peak | at least 4 dB / at most 1.32 V | 7.51 dB / 1.12 V | 6.30 dB / 1.07 V | 7.78 dB / 1.07 V |
-| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 79 deg |
+| Gain 30 ns after a late LO / gate peak | at least 4 dB / at most 1.32 V | 7.51 dB / 1.11 V | 6.29 dB / 1.05 V | 7.79 dB / 1.07 V |
+| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 78 deg |
 | Bias error 100 ns after a 1 us ramp | at most 10 percent | 0.8 % | 2.1 % | 0.3 % |
 
-Every row of signoff/mixer_iq.toml is met. The image rejection at the worst of 30 samples misses
-30 dB at tt and ss: the I/Q phase spreads with the threshold mismatch of the divider and of the stages
-behind it (design note "I/Q phase under mismatch"), and the gain imbalance stays under 0.3 dB. The
-power at ff (11.65 mW) is above the 10 mW that the single mixer's row sets at tt, and is given for the
-integrator's budget. Both misses stand in signoff/pending.
+Every row of signoff/mixer_iq.toml is met. The image rejection at the worst of 30 samples misses 30 dB
+at tt by 0.05 dB: the I/Q phase spreads with the threshold and length mismatch of the divider and of
+the stages behind it (design note "I/Q phase under mismatch"), while the gain imbalance stays near
+0.1 dB. The power at ff (11.64 mW) is above the 10 mW that the single mixer's row sets at tt, and is
+given for the integrator's budget. The miss and the runs not made stand in signoff/pending.
 
 ## 4. Model
 
@@ -160,19 +161,22 @@ signoff/pending. It is the test command of CI.
 | `make typical-iq` | the I/Q pair's iq bench at tt, with its figures |
 | `make iq-mismatch` | the pair's iq bench at 30 samples at tt, ss and ff, outside CI, into doc/iq_mismatch.md |
 
-On a clean clone of this version with an empty HOME, `bash .ci/run` took 866 s of wall time on 8
-cores: 149 Python tests, the drawings, the rule script and the three sign-off runs, each ending SIGNOFF
-PASS, of which the mixer's spec check took 790 s and its two planted faults 26 s.
+On a clean clone of this version with an empty HOME, `bash .ci/run` took 1913 s of wall time on 8
+cores and 9643 CPU seconds (160.7 CPU minutes, user 9591 s plus sys 51 s, as `make test` reports
+them): 180 Python tests, the drawings, the rule script and the four sign-off runs, each ending SIGNOFF
+PASS. That run shared the machine with three workers of `make iq-mismatch`, so both figures are upper
+bounds. On 2 cores the same CPU time gives about 80 minutes of wall time, inside CI's 120. The pair's
+30-sample runs (about 36 CPU minutes a corner) are outside CI, because with them the whole would pass
+200 CPU minutes.
 
 ## 6. Open items
 
-signoff/pending lists two rows of the I/Q pair that run outside CI in `make iq-mismatch`: the image
-rejection at the worst of 30 samples (28.0 dB at tt and 29.3 dB at ss against 30 dB), and the 6 dB
-margin row of the RF-to-IF isolation at tt (35.5 dB against 36 dB, with the 30 dB limit met). The
-30-sample runs of the pair are outside CI because, beside the single mixer, they would take the whole
-of .ci/run past 200 CPU minutes; in CI the short .ac bench of the two amplifiers holds their share of
-the image rejection at 30 samples at every corner. Every row of the specification is met, and the
-single mixer's and the pair's configurations end SIGNOFF PASS.
+signoff/pending lists what the I/Q pair leaves open outside CI: the image rejection at the worst of 30
+samples at tt (29.9 dB against 30 dB), and the 30-sample runs at ss and ff of this version, which were
+not made. The pair's 30-sample runs are outside CI because, beside the single mixer, they would take
+the whole of .ci/run past 200 CPU minutes; in CI the short .ac bench of the two amplifiers holds their
+share of the image rejection at 30 samples at every corner. Every row of the specification is met,
+and every configuration in signoff/ ends SIGNOFF PASS.
 
 Not run or not checked: antenna rules, density rules and wire resistance (the sign-off extracts
 capacitance only); only switch_quad and lo_driver are drawn, so every other block is simulated from

@@ -382,58 +382,58 @@ The cells below are added for the pair. The others are those of rx_mixer.
 ### 12.3 Electrical characteristics
 
 The operating conditions are those of section 3 with the LO frequencies above. The table below gives
-the figures from `signoff run signoff/mixer_iq.toml`, which ended SIGNOFF PASS, with switch_quad and
-lo_driver extracted and the other blocks from their schematics, without mismatch.
+the figures from `signoff run signoff/mixer_iq.toml` in the CI run of this version, which ended
+SIGNOFF PASS, with switch_quad and lo_driver extracted and the other blocks from their schematics,
+without mismatch.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Gain, I / Q channel | at least 4 dB | 7.51 / 7.52 dB | 6.36 / 6.36 dB | 7.71 / 7.71 dB |
-| Lower channel gain at the band edge | at least 4 dB | 7.51 dB | 6.31 dB | 7.71 dB |
-| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.05 / 6.40 dB | 7.71 / 7.70 dB |
-| Image rejection | at least 40 dB | 72.2 dB | 67.5 dB | 77.7 dB |
-| LO-to-IF / RF-to-IF isolation, lower channel | | 107.4 / 79.1 dB | 101.9 / 64.2 dB | 102.6 / 83.9 dB |
-| Gate LO amplitude | | 542 mV | 379 mV | 597 mV |
-| Supply power, 300 mV of LO | at most 10 mW at tt | 8.19 mW | 4.95 mW | 11.65 mW |
-| Supply power, 150 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.48 mW | | |
-| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 79 deg |
+| Gain, I / Q channel | at least 4 dB | 7.52 / 7.52 dB | 6.36 / 6.35 dB | 7.72 / 7.72 dB |
+| Lower channel gain at the band edge | at least 4 dB | 7.51 dB | 6.30 dB | 7.72 dB |
+| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.04 / 6.40 dB | 7.72 / 7.71 dB |
+| Image rejection | at least 40 dB | 73.3 dB | 70.1 dB | 77.6 dB |
+| LO-to-IF / RF-to-IF isolation, lower channel | | 107.5 / 79.7 dB | 101.6 / 64.6 dB | 102.8 / 84.0 dB |
+| Gate LO amplitude | | 542 mV | 376 mV | 597 mV |
+| Supply power, 300 mV of LO | at most 10 mW at tt | 8.16 mW | 4.91 mW | 11.64 mW |
+| Supply power, 150 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.45 mW | | |
+| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 78 deg |
 
-The gate LO at ss is 70 percent of that at tt, and 46 percent with 150 mV of LO, so the pair's gain
-margin is smallest at the slow corner with a weak LO. The power at ff exceeds 10 mW, which the single
-mixer's row sets at tt only.
+The gate LO at ss is 69 percent of that at tt, so the pair's gain margin is smallest at the slow
+corner with a weak LO. The power at ff exceeds 10 mW, which the single mixer's row sets at tt only.
 
 ### 12.4 Mismatch
 
-The table below gives the spread over 30 fixed-seed mismatch samples from `make iq-mismatch`
+The table below gives the spread over 30 fixed-seed mismatch samples at tt from `make iq-mismatch`
 (doc/iq_mismatch.md), outside CI, and the gain difference of the two amplifiers from the if_pair bench
-of the sign-off run.
+of the CI run. The 30-sample runs at ss and ff of this version were not made.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Image rejection, worst of 30 | at least 30 dB | 28.0 dB | 29.3 dB | 30.7 dB |
-| Phase error, sigma | | 2.3 deg | 1.9 deg | 1.8 deg |
-| Gain imbalance, sigma | | 0.057 dB | 0.099 dB | 0.029 dB |
-| Lower channel gain, worst of 30 | at least 4 dB | 6.96 dB | 5.16 dB | 7.27 dB |
-| LO-to-IF isolation, worst of 30 | at least 36 dB | 63.3 dB | 71.3 dB | 60.1 dB |
-| RF-to-IF isolation, worst of 30 | at least 36 dB | 35.5 dB | 37.7 dB | 41.2 dB |
+| Image rejection, worst of 30 | at least 30 dB | 29.9 dB | not run | not run |
+| Phase error, sigma | | 2.2 deg | not run | not run |
+| Gain imbalance, sigma | | 0.052 dB | not run | not run |
+| Lower channel gain, worst of 30 | at least 4 dB | 6.99 dB | not run | not run |
+| LO-to-IF isolation, worst of 30 | at least 36 dB | 70.9 dB | not run | not run |
+| RF-to-IF isolation, worst of 30 | at least 36 dB | 37.7 dB | not run | not run |
 | IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 dB | 0.221 dB | 0.046 dB |
 
-The image rejection at the worst sample is set by the I/Q phase, which spreads with the threshold
-mismatch of the divider and of the stages behind it in about equal parts (design note "I/Q phase
-under mismatch"). It misses 30 dB at tt and ss, and the RF-to-IF margin row misses 36 dB at tt.
+The image rejection at the worst sample is set by the I/Q phase, which spreads with the mismatch of
+the divider and of the stages behind it (design note "I/Q phase under mismatch"). It misses 30 dB at tt
+by 0.05 dB.
 
 ### 12.5 Wake-up and power-down
 
 With en low and iref off the divider's clock gates are held at vss by 80 um switches, the chains park
 with their drivers' PMOS off, and both quads' gates and lod are held at vss. The table below gives the
-wake, power-down and start-up figures of the sign-off run.
+wake, power-down and start-up figures of the CI run.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | Wake-up of both channels to 1 dB of settled gain | at most 300 ns | 47.5 ns | 70 ns | 35 ns |
-| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.44 uA |
+| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.45 uA |
 | Divider gate-to-drain or gate-to-source in power-down | at most 1.32 V | | | 1.10 V |
-| Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.51 dB | 6.30 dB | 7.78 dB |
-| Quad gate peak through that run | at most 1.32 V | 1.12 V | 1.07 V | 1.07 V |
+| Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.51 dB | 6.29 dB | 7.79 dB |
+| Quad gate peak through that run | at most 1.32 V | 1.11 V | 1.05 V | 1.07 V |
 | Reference and clock bias error 100 ns after a 1 us ramp | at most 10 percent | 0.8 % | 2.1 % | 0.3 % |
 
 ### 12.6 Bench conditions

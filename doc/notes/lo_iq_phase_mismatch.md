@@ -20,7 +20,7 @@ Each lod edge follows stage1, whose devices are 3 um and 5 um at 0.13 um, the ta
 
 ## 3. Attempts
 
-Two attempts are recorded. The first cut of the pair gave the figures above. A copy with every chain
+The first cut of the pair gave the figures above. A copy with every chain
 and divider device split into 2 to 4 separate instances of the same total size, to average the kit's
 length draw, gave a phase sigma of 2.16 degrees over the same 10 samples (divider alone 0.59 degree),
 so the threshold term over the device area dominates. Runs with the mismatch of one group at a time
@@ -37,9 +37,63 @@ so the threshold term over the device area dominates. Runs with the mismatch of 
 In the whole pair, `signoff sim signoff/mixer_iq.toml iq --corner tt --samples 30` gave 7 of 30
 samples under 30 dB of image rejection, the lowest 23.5 dB at a phase error of 7.6 degrees.
 
-## 4. Status
+## 4. Fix
 
-No fix is applied. The threshold term halves with four times the gate area of stage1, the taper and
-the clock devices, which loads the divider and raises the chain power above its 1.5 mW share, so it
-needs a power trade against the pair's 10 mW row. The image rejection at the worst of 30 samples stays
-an unmet row of `make iq-mismatch` (doc/iq_mismatch.md) and is listed in signoff/pending.
+The cause was found with matched runs of the lo_buffer_iq bench holding many copies of the buffer, each on its own LO sources, with one device offset by three sigma of the kit's draw (threshold as a series gate source, length as 6 nm). The table below gives the largest one-sigma shares of phase_deg at tt for one device of one phase or of the master latch, on the first cut.
+
+| Device | Threshold | Length |
+| --- | --- | --- |
+| Stage1 PMOS (xp1) | 0.25 degree | 0.53 degree |
+| Stage1 NMOS (xn1) | 0.23 degree | 0.03 degree |
+| Taper PMOS (xp3) | 0.05 degree | 0.39 degree |
+| Taper NMOS (xn3) | 0.14 degree | 0.04 degree |
+| Master track clock device (xm_ckt) | 0.44 degree | 0.07 degree |
+| Master data device, each | 0.31 degree | 0.10 degree |
+| Master hold clock device and cross pair, each | under 0.06 degree | under 0.02 degree |
+| Master load, 1 percent of width | 0.18 degree | |
+
+The shares add to 1.83 degrees over the whole buffer against the 1.71 degrees measured. In the phases the PMOS length term leads, because the threshold of this kit changes steeply with length near 0.13 um, so 2 nm of stage1 PMOS length acts like about 6 mV of threshold. The split copy of section 3 lost this gain because its single-finger instances added drain diffusion and slowed each phase by 18 ps.
+
+The fix averages the length draw at the same gate and diffusion area, so the divider load, the chain power and the matched waveforms stay as they were. The table below lists the changes.
+
+| Device | First cut | Fix |
+| --- | --- | --- |
+| xp1, stage1 PMOS | one 5 um device, ng=2 | four 1.25 um instances, ng=2 |
+| xpbias, vbp diode | one 2.5 um device | two 1.25 um instances, ng=2, one unit per two of xp1 |
+| xp3, taper PMOS | one 10 um device, ng=2 | four 2.5 um instances, ng=2 |
+| Divider data devices | one 6 um device, ng=2 | two 3 um instances, ng=2 |
+| Divider loads (rppd) | 1 um by 6 um | 1.5 um by 9.1 um |
+
+A stage1 PMOS at 0.2 um (two 2.5 um instances, with the vbp diode at 0.2 um) cuts its share by about three, but its lower gain at ss dropped the gate LO there to 311 mV and 270 mV at 150 mV of LO (5.0 GHz and 5.167 GHz), 17 and 20 percent below the first cut. Larger clock devices and data devices halve their threshold shares, but they load the clock nodes and the divider outputs, and a larger input capacitor to restore the clock swing passes more LO to the clock gates in power-down. Neither is applied.
+
+## 5. Results
+
+Every run below is `signoff sim signoff/mixer_iq.toml lo_buffer_iq` with lo_driver extracted. The table below gives the mismatch runs, 10 samples at 300 mV of LO and 5.0 GHz.
+
+| Version | Corner | phase_deg sigma | phase_deg range | div_phase_deg sigma | Run folder |
+| --- | --- | --- | --- | --- | --- |
+| First cut | tt | 1.71 degrees | 87.81 to 93.38 degrees | 0.78 degree | build/work_lo/sim_final_mc |
+| Stage1 PMOS at 0.2 um | tt | 1.41 degrees | 87.46 to 91.46 degrees | 0.63 degree | build/work_ph/sim_final_tt_mc |
+| Stage1 PMOS at 0.2 um | ss | 0.94 degree | 88.43 to 90.93 degrees | 0.65 degree | build/work_ph/sim_final_ss_mc |
+
+The fix as applied was not run with mismatch. The offset shares above give it about 1.3 to 1.5 degrees at tt, against 1.2 degrees for 30 dB of image rejection at the worst of 30 samples, so the image rejection row stays unmet. The 0.2 um runs were made on the tree without the divider header and with 80 um clamps (design note "Divider current in power-down"), the first cut on the tree before that change.
+
+The matched runs of the fix (`--corner tt,ss,ff --at lo_amp=0.15,0.6 --at lo_hz=5e9,5.167e9`, build/work_ph/sim_final2_sweep) divided by two at every point. The table below gives phase_deg and the I gate LO.
+
+| Corner | 150 mV, 5.0 GHz | 150 mV, 5.167 GHz | 600 mV, 5.0 GHz | 600 mV, 5.167 GHz |
+| --- | --- | --- | --- | --- |
+| tt | 89.91 degrees, 551 mV | 89.91 degrees, 548 mV | 89.96 degrees, 554 mV | 89.97 degrees, 551 mV |
+| ss | 89.76 degrees, 387 mV | 89.91 degrees, 352 mV | 89.96 degrees, 446 mV | 90.00 degrees, 427 mV |
+| ff | 89.96 degrees, 602 mV | 89.95 degrees, 600 mV | 89.98 degrees, 606 mV | 89.98 degrees, 604 mV |
+
+The gate LO is within 5 percent of the first cut at every point. The ss point at 150 mV and 5.0 GHz is 0.24 degree from 90, where the first cut gave 89.81 degrees. The supply power at tt is 4.93 mW at 150 mV and 5.63 mW at 600 mV of LO, as in the first cut. The power-down current was not run after the fix, which leaves the power-down path unchanged.
+
+## 6. Status
+
+Four versions are recorded: the first cut, every device split into single-finger instances, the
+stage1 PMOS at 0.2 um, and the fix above. In the whole pair the fix gave, over 30 samples at tt
+(`make iq-mismatch`, doc/iq_mismatch.md), a phase sigma of 2.2 degrees and an image rejection of
+29.9 dB at the worst sample (sample 15), 0.05 dB under the 30 dB row, against 28.0 dB for the tree
+before the fix on the same command. The runs at ss and ff were not made on this version. The
+remaining lever is area in the divider's clock and data devices and in stage1, priced in clock swing,
+divider load and chain power, and the row stays in signoff/pending.
