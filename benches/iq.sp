@@ -14,6 +14,14 @@ iq bench: gain of each channel, quadrature, isolation, power of the pair
 .param rf_hz  = {lo_hz/2 - 100e6}
 .csparam lo_pin_hz = {lo_hz}
 
+* lo_weak = 1 gives the lo_p source 1 dB less amplitude and 5 degrees of
+* lag, lo_weak = -1 the lo_n source, as from a poor balun.
+.param lo_weak  = 0
+.param lo_amp_p = {lo_amp * (lo_weak > 0 ? 0.891251 : 1)}
+.param lo_amp_n = {lo_amp * (lo_weak < 0 ? 0.891251 : 1)}
+.param lo_deg_p = {lo_weak > 0 ? -5 : 0}
+.param lo_deg_n = {lo_weak < 0 ? 175 : 180}
+
 * ----------------------------------------------------------------------
 * sources
 * ----------------------------------------------------------------------
@@ -27,8 +35,8 @@ vrfn    rfs_n   0       sin(0  2.5m {rf_hz} 0 0 180)
 rrfp    rfs_p   rf_p    50
 rrfn    rfs_n   rf_n    50
 
-vlop    los_p   0       sin(0  {lo_amp}  {lo_hz} 0 0   0)
-vlon    los_n   0       sin(0  {lo_amp}  {lo_hz} 0 0 180)
+vlop    los_p   0       sin(0  {lo_amp_p}  {lo_hz} 0 0 {lo_deg_p})
+vlon    los_n   0       sin(0  {lo_amp_n}  {lo_hz} 0 0 {lo_deg_n})
 rlop    los_p   lo_p    50
 rlon    los_n   lo_n    50
 

@@ -33,13 +33,16 @@ cload_qn     if_q_n   0        300f
 * ----------------------------------------------------------------------
 * The tail is read through a one-finger copy held at the tail gate and
 * drain voltages, because a bench cannot break a net inside the cell. The
-* clock bias feeds a copy of the divider's clock-bias diode (xrep in
-* lo_divider), so the divider itself, which would run free, stays out.
+* clock bias feeds a copy of the divider's replica stack (xrdrop, xrep_ck
+* and xrep in lo_divider), so the divider itself, which would run free,
+* stays out.
 etail_drain  copy_force 0      xamp_i.tail 0     1
 vtail_sense  copy_force copy_drain 0
 xtail_copy   copy_drain tail_gate 0 0 sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vclk_sense   clk_bias clk_diode 0
-xclk_diode   clk_diode clk_diode 0 0 sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xclk_drop    clk_diode clk_tb 0 rppd w=0.5u l=7.2u b=0
+xclk_unit    clk_tb clk_diode clk_rt 0 sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xclk_tail    clk_rt clk_tb 0 0 sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * Errors are taken 100 ns after the ramp against the mean of the last
 * 100 ns, a microsecond later.

@@ -38,6 +38,7 @@ cifqn   if_q_n  0       300f
 .save i(vdd) v(xdut.clk_p) v(xdut.clk_n) v(xdut.clk_bias)
 + v(xdut.xlo.div_i_p) v(xdut.xlo.div_i_n) v(xdut.xlo.div_q_p) v(xdut.xlo.div_q_n)
 + v(xdut.xlo.xdiv.m_track) v(xdut.xlo.xdiv.m_hold) v(xdut.xlo.xdiv.s_track) v(xdut.xlo.xdiv.s_hold)
++ v(xdut.xlo.xdiv.tail) v(xdut.xlo.tail_bias) v(xdut.xlo.xdiv.rep_t)
 + v(vdd)
 
 * The mean is taken over whole LO periods after 20 ns, because the
@@ -63,7 +64,10 @@ let m_track = v(xdut.xlo.xdiv.m_track)
 let m_hold  = v(xdut.xlo.xdiv.m_hold)
 let s_track = v(xdut.xlo.xdiv.s_track)
 let s_hold  = v(xdut.xlo.xdiv.s_hold)
+let tail    = v(xdut.xlo.xdiv.tail)
+let tail_bias = v(xdut.xlo.tail_bias)
+let rep_t   = v(xdut.xlo.xdiv.rep_t)
 let vdd     = v(vdd)
-wrdata iq_sleep.txt clk_p clk_n ibias i_p i_n q_p q_n m_track m_hold s_track s_hold vdd
+wrdata iq_sleep.txt clk_p clk_n ibias i_p i_n q_p q_n m_track m_hold s_track s_hold tail tail_bias rep_t vdd
 .endc
 .end

@@ -10,6 +10,7 @@ iq_wake bench: enable to settled gain of both channels, from power-down
 * asleep=0 starts enabled (the settled run), asleep=1 starts in power-down
 * with iref off, and both step to the enabled state at 10 ns.
 .param asleep = 0
+.param lo_amp = 0.3
 
 * ----------------------------------------------------------------------
 * sources
@@ -24,8 +25,8 @@ vrfn    rfs_n   0       sin(0  2.5m 2.4g 0 0 180)
 rrfp    rfs_p   rf_p    50
 rrfn    rfs_n   rf_n    50
 
-vlop    los_p   0       sin(0  0.3  5g 0 0   0)
-vlon    los_n   0       sin(0  0.3  5g 0 0 180)
+vlop    los_p   0       sin(0  {lo_amp}  5g 0 0   0)
+vlon    los_n   0       sin(0  {lo_amp}  5g 0 0 180)
 rlop    los_p   lo_p    50
 rlon    los_n   lo_n    50
 

@@ -9,6 +9,14 @@ lo_buffer_iq bench: quadrature, gate LO and power of the I/Q LO buffer
 .param lo_hz  = 5e9
 .param sleep  = 0
 
+* lo_weak = 1 gives the lo_p source 1 dB less amplitude and 5 degrees of
+* lag, lo_weak = -1 the lo_n source, as from a poor balun.
+.param lo_weak  = 0
+.param lo_amp_p = {lo_amp * (lo_weak > 0 ? 0.891251 : 1)}
+.param lo_amp_n = {lo_amp * (lo_weak < 0 ? 0.891251 : 1)}
+.param lo_deg_p = {lo_weak > 0 ? -5 : 0}
+.param lo_deg_n = {lo_weak < 0 ? 175 : 180}
+
 * ----------------------------------------------------------------------
 * supplies, controls and the clock bias current
 * ----------------------------------------------------------------------
@@ -24,8 +32,8 @@ iiref   vdd     iref    {20u*(1-sleep)}
 * ----------------------------------------------------------------------
 * LO, antiphase 50 ohm sources at twice the quad LO
 * ----------------------------------------------------------------------
-vlop    los_p   0       sin(0  {lo_amp}  {lo_hz} 0 0   0)
-vlon    los_n   0       sin(0  {lo_amp}  {lo_hz} 0 0 180)
+vlop    los_p   0       sin(0  {lo_amp_p}  {lo_hz} 0 0 {lo_deg_p})
+vlon    los_n   0       sin(0  {lo_amp_n}  {lo_hz} 0 0 {lo_deg_n})
 rlop    los_p   lo_p    50
 rlon    los_n   lo_n    50
 
@@ -61,6 +69,7 @@ rifqn   ifq_q_n 0   20k
 .save v(los_p) v(gi_p) v(gi_n) v(gq_p) v(gq_n) v(lod_i_p) v(lod_i_n) v(lod_q_p) v(lod_q_n)
 + v(xdut.div_i_p) v(xdut.div_i_n) v(xdut.div_q_p) v(xdut.div_q_n) v(clk_p) v(clk_n) v(vddlo) i(vddlo)
 + v(xdut.xdiv.m_track) v(xdut.xdiv.m_hold) v(xdut.xdiv.s_track) v(xdut.xdiv.s_hold) v(ibias) v(pd_i)
++ v(xdut.xdiv.tail) v(xdut.tail_bias) v(xdut.xdiv.rep_t)
 
 * ----------------------------------------------------------------------
 * run: 20 ns to settle, 10 ns of record
@@ -90,9 +99,12 @@ let mh   = v(xdut.xdiv.m_hold)
 let st   = v(xdut.xdiv.s_track)
 let sh   = v(xdut.xdiv.s_hold)
 let bias = v(ibias)
+let tl   = v(xdut.xdiv.tail)
+let tb   = v(xdut.tail_bias)
+let rt   = v(xdut.xdiv.rep_t)
 let psup = -v(vddlo) * i(vddlo)
 let pdi  = v(pd_i)
-wrdata lo_buffer_iq.txt lo gid gqd dip din dqp dqn lip lin lqp lqn ckp ckn mt mh st sh bias pdi psup
+wrdata lo_buffer_iq.txt lo gid gqd dip din dqp dqn lip lin lqp lqn ckp ckn mt mh st sh bias tl tb rt pdi psup
 
 * mean supply power over 10 ns, whole LO periods at 5 GHz
 let psup_avg = -1

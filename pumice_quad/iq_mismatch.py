@@ -14,7 +14,8 @@ from pathlib import Path
 
 from pumice_quad import mismatch
 
-# figure, lowest allowed at the worst sample, row of mismatch/iq_mismatch.toml
+# figure, lowest allowed at the worst sample, row (image_rejection at tt is
+# the pair's own row, at ss and ff the row of mismatch/iq_mismatch.toml)
 LIMITS = [
     ("irr_db", 30.0, "image_rejection"),
     ("lo_if_db", 36.0, "iq_lo_if_isolation"),
@@ -49,6 +50,8 @@ def misses(corners):
     found = []
     for corner, samples in corners.items():
         for name, lowest, row in LIMITS:
+            if row == "image_rejection" and corner != "tt":
+                row = "image_rejection_ss_ff"
             for sample, figures in sorted(samples.items()):
                 if name not in figures:
                     found.append(f"{corner} sample {sample}: no {name}")

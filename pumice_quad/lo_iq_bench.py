@@ -60,8 +60,11 @@ def whole_periods(hz, start, stop):
 
 
 def tone(time, values, hz, start, stop):
-    """Complex amplitude (peak value and phase) over whole periods."""
-    first, last, count = whole_periods(hz, start, stop)
+    """Complex amplitude (peak value and phase) over whole periods.
+
+    ngspice may write its first point a fraction of a step after the
+    start of the record, so the window starts at the later of the two."""
+    first, last, count = whole_periods(hz, max(start, time[0]), stop)
     if time[0] > first + 1e-15 or time[-1] < last - 1e-15:
         raise fft.RecordError("record does not cover the tone window")
     grid = first + (last - first) * np.arange(count * GRID_PER_PERIOD) / (count * GRID_PER_PERIOD)
@@ -86,13 +89,14 @@ def lag_deg(lead, lag):
 
 # gate, drain and source of each divider device, as recorded
 DEVICES = {
-    "m_track": ("ckp", "mt", None), "m_hold": ("ckn", "mh", None),
-    "s_track": ("ckn", "st", None), "s_hold": ("ckp", "sh", None),
+    "m_track": ("ckp", "mt", "tl"), "m_hold": ("ckn", "mh", "tl"),
+    "s_track": ("ckn", "st", "tl"), "s_hold": ("ckp", "sh", "tl"),
+    "tail": ("tb", "tl", None),
     "m_data_p": ("dqn", "din", "mt"), "m_data_n": ("dqp", "dip", "mt"),
     "m_cross_p": ("dip", "din", "mh"), "m_cross_n": ("din", "dip", "mh"),
     "s_data_p": ("dip", "dqn", "st"), "s_data_n": ("din", "dqp", "st"),
     "s_cross_p": ("dqp", "dqn", "sh"), "s_cross_n": ("dqn", "dqp", "sh"),
-    "replica": ("bias", "bias", None),
+    "replica_clock": ("bias", "tb", "rt"), "replica_tail": ("tb", "rt", None),
 }
 
 
@@ -135,6 +139,8 @@ def lo_buffer_iq(folder):
         "clock_cm_v": float(np.mean(data["ckp"][time >= START_S])),
         "track_min_v": float(min(np.min(data["mt"][time >= START_S]),
                                  np.min(data["st"][time >= START_S]))),
+        "tail_v": float(np.mean(data["tl"][time >= START_S])),
+        "tail_min_v": float(np.min(data["tl"][time >= START_S])),
     })
     for name in ("lip", "lin", "lqp", "lqn"):
         figures[f"duty_{name[1:]}_pct"] = duty_pct(time, data[name], START_S, STOP_S)
