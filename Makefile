@@ -115,7 +115,7 @@ typical-iq: gds
 
 # The 30-sample runs of the iq bench at tt, ss and ff, outside CI for CPU
 # time. The record in doc/ is written even when a sample misses or fails.
-IQ_MISMATCH_SIM := signoff sim mismatch/iq_mismatch.toml iq --corner tt,ss,ff --samples 30 -j 7 --out build/iq_mismatch
+IQ_MISMATCH_SIM := signoff sim mismatch/iq_mismatch.toml iq --samples 30 -j 7 --out build/iq_mismatch
 
 iq-mismatch: gds
 	@mkdir -p build

@@ -68,10 +68,11 @@ xcinp      clk_p  lo_p   cap_cmim w=20u l=20u        $ 0.6 pF against about 0.15
 xcinn      clk_n  lo_n   cap_cmim w=20u l=20u
 
 * divider
-xdiv       clk_p clk_n div_i_p div_i_n div_q_p div_q_n ibias vdd vss    lo_divider
+xdiv       clk_p clk_n div_i_p div_i_n div_q_p div_q_n ibias tail_bias vdd vss    lo_divider
 
-* chain bias, 25 uA from one finger of the clock replica
-xmbias     vbp    ibias  vss  vss sg13_lv_nmos w=3u   l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+* chain bias, 25 uA from half of the divider's replica stack
+xmbias     vbp    ibias  mb_t vss sg13_lv_nmos w=3u   l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u   $ half a clock unit
+xmbias_t   mb_t   tail_bias vss vss sg13_lv_nmos w=3u l=1u    ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u   $ half a tail unit, at the replica's drain voltage
 xpbias1    vbp    vbp    vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u   $ two units of the stage1 PMOS
 xpbias2    vbp    vbp    vdd  vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 as=0.425p ad=0.2375p ps=3.86u pd=2.01u
 xpoff      vbp    en_i   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ holds every stage1 PMOS off in power-down

@@ -12,9 +12,9 @@ xclamp_gqp   g_q_p        pd_i         vss          vss          sg13_lv_nmos w=
 xclamp_gqn   g_q_n        pd_i         vss          vss          sg13_lv_nmos w=1u    l=0.13u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ as the I clamps in power_down
 
 * ------------------------------------------------------------------ divider clock clamps
-* The divider's clock pair has no tail. In power-down its bias is gone while the LO
-* may still run into the input MIMs, so both clock gates are held at vss through a
-* low impedance: otherwise every LO peak draws current through the latches and a
+* In power-down the divider's clock and tail bias are gone while the LO may still
+* run into the input MIMs, so both clock gates are held at vss through a low
+* impedance: otherwise every LO peak draws current through the latches and a
 * clock gate swung below vss sees more than the supply across its oxide. At 20 um
 * the gates still swung 0.2 V with 600 mV of LO, which drew 20 uA at ff and 85 C.
 xclamp_ckp   clk_p        pd_i         vss          vss          sg13_lv_nmos w=80u   l=0.13u  ng=16 as=14.6p ad=13.6p ps=96.8u  pd=90u    $ about 8 ohm, the clock gates swing under 60 mV
