@@ -372,3 +372,252 @@ The cases below were found while the pair was built, each with a design note.
        amplifier gain tracking in the I/Q pair").
      - Fourteen tail instances, a 16-finger diode, loads of twice the area.
      - if_gain_difference
+
+8. Review of the built I/Q pair
+-------------------------------
+
+The landed pair was run at conditions its CI benches did not cover. The matched rows held at the
+crossings that were tried, with 600 fF of IF load and with iref 20 percent off at ss. The table below
+gives what did not hold, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - With no mismatch, 1 dB less amplitude on one LO source gave 5.5 degrees of I/Q phase error at tt
+       (26.3 dB of image rejection) and 3.7 degrees at ss (29.9 dB). The tail-less clock devices passed
+       the 5 GHz common mode of the unbalanced LO into the latch currents, in opposite directions at the
+       master's and the slave's edges.
+     - blocks the image rejection with a real balun
+     - The four clock devices share one tail of three 48 um by 1 um units (note "Divider common mode
+       from an unbalanced LO"). With 1 dB less and 5 degrees of lag on either source the image rejection
+       is 43.8, 40.3 and 50.9 dB at tt, ss and ff at 300 mV of LO, and 37.7 dB at ss with 600 mV.
+     - image_rejection_lo_imbalance at tt, ss and ff; fault slave_clock_off_tail
+   * - H2
+     - The image rejection at the worst of 30 fixed-seed samples was 29.9 dB at tt, 28.3 dB at ss and
+       32.1 dB at ff, with a phase sigma of 2.20, 2.02 and 1.72 degrees.
+     - blocks the pair's image rejection
+     - The shared tail cut the phase sigma to 1.04, 1.06 and 1.11 degrees, and the worst
+       sample gives 32.9, 33.6 and 32.8 dB (doc/iq_mismatch.md), after the divider's data and
+       cross-coupled pairs were lengthened to 0.2 um (note "I/Q phase under mismatch", section 7).  The phase sigma stays above the plan's
+       0.8 degree target at every corner (signoff/pending).
+     - image_rejection (30 samples at tt) and image_rejection_ss_ff_short (8 samples at ss and ff) in
+       CI; image_rejection_ss_ff by make iq-mismatch
+   * - H3
+     - The RF-to-IF isolation of the pair at the worst of 30 samples was 37.7 dB at tt and 39.0 dB at ss
+       against the 36 dB row, where the single mixer keeps 43.9 dB or more.
+     - eats the isolation margin
+     - None beyond the phase balance. The first shared-tail cut with two tail units gave 34.3 dB at tt,
+       under the row, and was not kept. The kept cut gives 38.3, 41.1 and 39.9 dB.
+     - iq_rf_if_isolation by make iq-mismatch
+   * - H4
+     - The pair drew 11.6 mW at ff with 300 mV of LO and 12.0 mW with 600 mV, and the datasheet did not
+       say so.
+     - datasheet
+     - The datasheet gives the power at every corner and LO amplitude. The shared tail draws 1.2 mA at
+       every LO amplitude, and the pair at ff draws 11.61 mW at 300 mV and 11.66 mW at 600 mV of LO.
+     - datasheet section 12.3, from the CI run
+
+9. Review of the quadrature plan
+--------------------------------
+
+The plan for the pair's quadrature accuracy was reviewed by one reviewer with only the specification
+and the plan, and the built pair for facts. The table below gives each finding and what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The plan blamed each stage's input offset over its input slope, which predicts 1.6 degrees for
+       the stage1 NMOS where 0.23 degree was measured. The self-bias and coupling remove static offsets,
+       and what remains is each unshared stage's delay times its current mismatch.
+     - misleads the choice of way
+     - The spread was placed by group runs before a way was chosen (note "Where the I/Q phase spread
+       lies"). The divider, stage1, the taper and the drivers each held 0.46 to 0.72 degree at the gates.
+     - group runs in that note
+   * - S2
+     - The earlier group shares added to 1.78 degrees against 2.2 degrees in the whole pair, so about
+       1.6 degrees was not placed and might lie after the gates.
+     - may block the row
+     - 30 samples with mismatch in lo_buffer_iq alone gave 2.00 degrees at the IF, and 30 with it matched
+       gave 0.12 degree. Nothing after the gates needs a fix. The earlier gap was the sampling error of
+       10-sample runs.
+     - those two runs, in note "Where the I/Q phase spread lies"
+   * - S3
+     - A servo's detector works on 2.5 GHz edges, and 1.3 ps of rise-to-fall skew in an XOR locks
+       1.15 degrees off.
+     - blocks 40 dB with a loop
+     - No loop was built (section 10).
+     - none needed
+   * - S4
+     - A loop at its limits stops a channel near 17 uA at ss, leaks to a rail in a 1 ms sleep at ff, and
+       a wake run from its null cannot fail.
+     - blocks at ss
+     - No loop was built (section 10).
+     - none needed
+   * - S5
+     - Only 1.55 mW was left under the power limit at 600 mV of LO, and retiming needs 1.1 to 1.4 mW.
+     - costs power
+     - The shared tail was priced at 1.44 mW against the tail-less divider's 1.15 to 1.74 mW at tt, about
+       8.15 mW for the pair at 600 mV of LO. The pair draws 8.01 mW there.
+     - iq_active_power_lo_range
+
+10. The quadrature servo that was not built
+-------------------------------------------
+
+A quadrature servo was planned first: a detector of eight switches on the four lod nodes, an
+integrator, and varactors on the I taper outputs. Its review showed the three blocking cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Failing case
+     - Severity
+     - Outcome
+   * - The varactor gave 17.7 ps of lag but only 4.1 ps of lead about its mid-range voltage, so the loop
+       could not cover four sigma of the spread in both directions.
+     - blocks the loop's range
+     - loop not built
+   * - At ss the lod nodes carry a 0.36 to 0.45 V sine rather than a square, and the detector's gain fell
+       from 5.6 to 0.7 to 1.2 mV per degree.
+     - blocks the loop at ss
+     - loop not built
+   * - The detector's random offset of 4.6 mV at tt (0.8 degree) becomes 3 to 5 degrees at ss, worse
+       than the open-loop spread.
+     - blocks the loop at ss
+     - loop not built
+
+11. Review of the shared-tail divider
+-------------------------------------
+
+The change of the divider was reviewed before the pairs were lengthened, by one reviewer with only
+the specification, the quadrature plan and the cells. The reviewer ran its own decks of the whole
+pair with the kit's models. The table below gives each finding, with what was done and what covers
+it. Figures after "now" come from the version in cells/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - Fast devices at 1.08 V and 85 C with 150 mV of LO at 4.8 and 5.167 GHz: the divider did not
+       divide, and its outputs stayed within 25 mV. The clock devices kept 72 mV of drain voltage
+       against a saturation voltage of 231 mV. It divided again at 220 mV of LO.
+     - blocks the gain at a crossing
+     - Confirmed on the reviewed cut with the reviewer's deck run for 50 ns (no swing at all). The data
+       and cross-coupled pairs at 0.2 um, lengthened for their mismatch, have a lower threshold, and the
+       same deck now gives 691 mV peak to peak at the divider outputs. The tail is not made to follow a
+       replica of the whole stack, because the version in cells/ divides at this case with 6.64 dB of
+       gain.
+     - iq_gain_fast_low_supply (new row, ff at 1.08 V with 150 mV of LO at 5.167 GHz)
+   * - W2
+     - The tail carries 1.05, 0.69 and 1.48 mA at tt, ss and ff rather than 1.2 mA, because the
+       constant-gm clock bias gives 48, 34 and 67 uA, and its drain sits below the saturation voltage
+       of the tail devices at every corner.
+     - eats a margin
+     - None in the circuit. The tail's drain voltage costs some of its rejection of the common mode, and
+       the rows with the unbalanced LO are met with 10 dB of margin at tt and ss. The currents per corner
+       are given in the datasheet. The tail voltage is printed by the lo_buffer_iq bench (now 0.19, 0.12
+       and 0.23 V with 50 uA of clock bias).
+     - image_rejection_lo_imbalance; lo_buffer_iq bench (tail_v)
+   * - W3
+     - With the unbalanced LO the chains add most of the 1.0 to 1.4 degrees at the gates, and at ss with
+       600 mV of LO the reviewer's deck gave 33.4 dB.
+     - eats a margin
+     - None in the circuit. The version in cells/ gives 37.7 and 55.2 dB at ss with 600 mV of LO (either
+       source, `signoff sim signoff/mixer_iq.toml iq --corner ss --at lo_amp=0.6 --at lo_weak=1,-1`),
+       and 39.7 dB at 5.167 GHz. No row at 600 mV was added, to keep CI within its CPU time.
+     - image_rejection_lo_imbalance at 300 mV; that run
+   * - W4
+     - Six samples at ss with 150 mV of LO gave 1.66 degrees rms at the IF (34.4 dB worst), which
+       predicts a miss of the 30-sample row with a probability near 0.6.
+     - likely blocks image_rejection_ss_ff
+     - The 0.2 um pairs cut the sigma at ss with 300 mV of LO from 1.31 to 1.06 degrees, and the worst of
+       30 is 33.6 dB. The 30-sample run at 150 mV of LO was not made.
+     - image_rejection_ss_ff by make iq-mismatch (300 mV of LO)
+   * - W5
+     - At ss with 150 mV of LO the gates carry no LO until 73 ns after enable, because 34 uA must charge
+       the clock nodes and the tail gate.
+     - eats a margin of the wake row
+     - None needed. The wake bench now takes lo_amp, and at ss with 150 mV of LO both channels are
+       within 1 dB at 102.5 ns against 300 ns (`signoff sim signoff/mixer_iq.toml iq_wake --corner ss
+       --at lo_amp=0.15`). No row was added, because a wake run costs about 6 CPU minutes.
+     - iq_wake_up at 300 mV; that run
+   * - W6
+     - With no LO the divider runs free at 3.6 to 4.1 GHz, and lod swings rail to rail at ff.
+     - minor
+     - Expected, and the gate peak is held. With the 0.2 um pairs it runs free at 2.43, 2.11 and
+       2.61 GHz at tt, ss and ff (divider_free bench).
+     - iq_late_lo_gate_peak
+   * - W7
+     - The planted fault with the slave's clock devices on vss gives 39 degrees of error with a
+       balanced LO, so it shows nothing about the unbalanced-LO row.
+     - minor
+     - The fault is aimed at image_rejection_matched, which it fails at every corner. The unbalanced-LO
+       row is held by its own runs, and no slip was found that moves that row alone without weakening
+       the design.
+     - fault slave_clock_off_tail
+   * - W8
+     - The comment in power_down_iq still said that the clock pair has no tail.
+     - minor
+     - Reworded.
+     - none needed
+
+The reviewer found sound the pair's power at tt (7.82 mW with 600 mV of LO in its deck), the
+power-down current at ff (1.64 uA) with the clock gates within 60 mV of vss, the lock of the divider
+with 150 mV at 4.8 GHz at every corner, the gain at ss with 150 mV at 5.167 GHz, the case of fast
+devices at 1.32 V, and the stability of the replica stack by hand (poles near 32 MHz and 5.5 GHz).
+
+12. Cases met while building the quadrature fix
+-----------------------------------------------
+
+The cases below were found while the quadrature fix was built, each with a design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 30 20
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - B6
+     - A tail for each latch put each tail's mismatch between I and Q and cut the gate LO at ss from 352
+       to 262 mV (note "Divider common mode from an unbalanced LO").
+     - One tail for all four clock devices.
+     - image_rejection_lo_imbalance
+   * - B7
+     - The shared tail with two units and 1.6 kohm loads gave 4.87 dB at ss with 150 mV of LO, because
+       the constant-gm clock bias gives only 34 uA at ss, and 34.3 dB of RF-to-IF isolation at the worst
+       of 30 samples at tt.
+     - Three tail units and 1.2 kohm loads.
+     - iq_gain_lo_range at ss; iq_rf_if_isolation by make iq-mismatch
+   * - B8
+     - With lo_weak = 1 the lo_buffer_iq bench stopped with "record does not cover the tone window",
+       because ngspice wrote its first point a fraction of a step after the start of the record.
+     - The tone window starts at the later of the two.
+     - test_record_starting_a_fraction_of_a_step_late
+   * - B9
+     - The image rejection at the worst of 30 samples at ss was 29.7 dB with the minimum-length data
+       and cross-coupled pairs, which lead the divider's share (note "Where the I/Q phase spread lies",
+       section 3).
+     - Pairs at 0.2 um.
+     - image_rejection_ss_ff by make iq-mismatch

@@ -64,7 +64,8 @@ tracking in the I/Q pair").
 rx_mixer_iq is a quadrature downconverter for a low-IF receiver. Two switch quads, I and Q, take the RF
 from the same pins, each through its own Crf, and one LO buffer drives them 90 degrees apart. The LO
 pins take twice the LO frequency (5.000 to 5.167 GHz over the band), and a current-mode-logic
-divide-by-two of two tail-less latches makes the quadrature. Each of its four outputs goes through a
+divide-by-two of two latches on one shared tail makes the quadrature. The shared tail takes the 5 GHz
+common mode of an unbalanced LO off the latch currents. Each of its four outputs goes through a
 coupled stage with a set bias and a coupled, self-biased taper into one of two drawn lo_driver cells.
 The two IF amplifiers share one if_reference and its tail diode, so their gains track. The Q output lags
 the I output by 90 degrees for an RF below the LO.

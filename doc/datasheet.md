@@ -345,10 +345,12 @@ The CPU time of one run at tt, single-threaded, is about 56 s for the mixer benc
 
 rx_mixer_iq is the quadrature version of the IP. Two switch quads, I and Q, each with its own Crf, take
 the RF from the same pins, and one LO buffer drives them 90 degrees apart. The LO pins take twice the
-LO frequency, and a current-mode-logic divide-by-two of two tail-less latches (lo_divider) makes the
-quadrature: the master latch gives I, and the slave, clocked on the other phase, gives Q half a clock
-period later. The clock common mode comes from a replica diode fed by the clock bias output of
-if_reference, so the divider's current follows the constant-gm reference. Each divider output is
+LO frequency, and a current-mode-logic divide-by-two (lo_divider) makes the quadrature: the master
+latch gives I, and the slave, clocked on the other phase, gives Q half a clock period later. The four
+clock devices of both latches share one 1.2 mA tail, so the common mode of an unbalanced LO moves only
+the tail node and not the current of one latch against the other. The clock common mode and the
+tail's gate come from a replica stack of a clock unit over a tail unit, fed by the clock bias output
+of if_reference, so the divider's current follows the constant-gm reference. Each divider output is
 coupled into a stage1 whose NMOS gate is self-biased and whose PMOS gate is biased from the same
 reference, then into a coupled, self-biased taper and one input of a drawn lo_driver. One replica_bias
 gives vgb to both quads, and both IF amplifiers mirror their tails from the one tail diode of a shared
@@ -376,7 +378,7 @@ The cells below are added for the pair. The others are those of rx_mixer.
 | rx_mixer_iq | parent | rf_p rf_n lo_p lo_n if_i_p if_i_n if_q_p if_q_n en iref vdd vss |
 | lo_buffer_iq | parent | lo_p lo_n lod_i_p lod_i_n lod_q_p lod_q_n clk_p clk_n ibias en_i pd_i vdd vss |
 | lo_phase_iq | parent, in lo_buffer_iq.sp | div in fb drive vbp en_i pd_i vdd vss |
-| lo_divider | leaf | clk_p clk_n i_p i_n q_p q_n ibias vdd vss |
+| lo_divider | leaf | clk_p clk_n i_p i_n q_p q_n ibias tail_bias vdd vss |
 | power_down_iq | parent | en en_i pd_i charge_i charge_n g_i_p g_i_n g_q_p g_q_n clk_p clk_n vdd vss |
 
 ### 12.3 Electrical characteristics

@@ -88,7 +88,7 @@ The matched runs of the fix (`--corner tt,ss,ff --at lo_amp=0.15,0.6 --at lo_hz=
 
 The gate LO is within 5 percent of the first cut at every point. The ss point at 150 mV and 5.0 GHz is 0.24 degree from 90, where the first cut gave 89.81 degrees. The supply power at tt is 4.93 mW at 150 mV and 5.63 mW at 600 mV of LO, as in the first cut. The power-down current was not run after the fix, which leaves the power-down path unchanged.
 
-## 6. Status
+## 6. Status before the shared tail
 
 Four versions are recorded: the first cut, every device split into single-finger instances, the
 stage1 PMOS at 0.2 um, and the fix above. In the whole pair the fix gave, over 30 samples at tt
@@ -97,3 +97,28 @@ stage1 PMOS at 0.2 um, and the fix above. In the whole pair the fix gave, over 3
 before the fix on the same command. The runs at ss and ff were not made on this version. The
 remaining lever is area in the divider's clock and data devices and in stage1, priced in clock swing,
 divider load and chain power, and the row stays in signoff/pending.
+
+## 7. After the shared tail
+
+The divider with one tail for its four clock devices (design note "Divider common mode from an
+unbalanced LO") also cut the spread. The group runs of the note "Where the I/Q phase spread lies"
+(section 3) then placed most of the divider's share, and at ss most of the whole, in its
+minimum-length data and cross-coupled pairs. Those pairs were lengthened to 0.2 um at 2.3 times the
+area, which loads the divider outputs and costs gate LO at ss (226 mV against 279 mV with 300 mV of
+LO, iq bench at ss) but keeps 5.60 dB of gain there at 150 mV of LO. The table below gives the
+versions run over the 30 fixed seeds of `signoff sim mismatch/iq_mismatch.toml iq --samples 30` on
+the pair, with switch_quad and lo_driver extracted.
+
+| Version | Corner | Phase sigma | Image rejection, worst of 30 | RF-to-IF isolation, worst of 30 |
+| --- | --- | --- | --- | --- |
+| Tail-less, the fix of section 4 | tt / ss / ff | 2.20 / 2.02 / 1.72 degrees | 29.9 / 28.3 / 32.1 dB | 37.7 / 39.0 / - dB |
+| Shared tail, two units, 1.6 kohm loads | tt | 1.36 degrees | 31.4 dB | 34.3 dB |
+| Shared tail, three units, 1.2 kohm loads | tt / ss / ff | 1.18 / 1.31 / 1.00 degrees | 31.8 / 29.7 / 34.5 dB | 38.1 / 39.0 / 42.3 dB |
+| As above, data and cross-coupled pairs at 0.2 um | tt / ss / ff | 1.04 / 1.06 / 1.11 degrees | 32.9 / 33.6 / 32.8 dB | 38.3 / 41.1 / 39.9 dB |
+
+The last version is the one in cells/. Its figures are those of doc/iq_mismatch.md. The longer
+pairs cut the sigma at tt and ss, where the divider's share is largest, but not at ff (1.00 to 1.11
+degrees, within the 13 percent standard error of a 30-sample sigma), and the worst sample at ff fell
+from 34.5 to 32.8 dB. The phase sigma
+of 0.8 degree that the quadrature plan targets is not reached at any corner, and the remaining
+spread lies in the chains behind the divider at tt and in both at ss.
