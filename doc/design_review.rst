@@ -403,12 +403,13 @@ gives what did not hold, with what was done.
      - The image rejection at the worst of 30 fixed-seed samples was 29.9 dB at tt, 28.3 dB at ss and
        32.1 dB at ff, with a phase sigma of 2.20, 2.02 and 1.72 degrees.
      - blocks the pair's image rejection
-     - The shared tail cut the phase sigma to 1.04, 1.06 and 1.11 degrees, and the worst
-       sample gives 32.9, 33.6 and 32.8 dB (doc/iq_mismatch.md), after the divider's data and
-       cross-coupled pairs were lengthened to 0.2 um (note "I/Q phase under mismatch", section 7).  The phase sigma stays above the plan's
-       0.8 degree target at every corner (signoff/pending).
-     - image_rejection (30 samples at tt) and image_rejection_ss_ff_short (8 samples at ss and ff) in
-       CI; image_rejection_ss_ff by make iq-mismatch
+     - The shared tail, and the divider's data and cross-coupled pairs lengthened to 0.2 um (note
+       "I/Q phase under mismatch", section 7), cut the phase sigma to 1.04, 1.06 and 1.11 degrees, and
+       the worst sample gives 32.9, 33.6 and 32.8 dB (doc/iq_mismatch.md). The phase sigma stays above
+       the plan's 0.8 degree target at every corner (signoff/pending).
+     - image_rejection (30 samples at tt) in CI; image_rejection_ss_ff by make iq-mismatch. A row of
+       8 samples at ss and ff was run once in CI (36.7 dB at the worst) and dropped, because it took CI
+       past 200 CPU minutes.
    * - H3
      - The RF-to-IF isolation of the pair at the worst of 30 samples was 37.7 dB at tt and 39.0 dB at ss
        against the 36 dB row, where the single mixer keeps 43.9 dB or more.
@@ -420,9 +421,10 @@ gives what did not hold, with what was done.
      - The pair drew 11.6 mW at ff with 300 mV of LO and 12.0 mW with 600 mV, and the datasheet did not
        say so.
      - datasheet
-     - The datasheet gives the power at every corner and LO amplitude. The shared tail draws 1.2 mA at
-       every LO amplitude, and the pair at ff draws 11.61 mW at 300 mV and 11.66 mW at 600 mV of LO.
-     - datasheet section 12.3, from the CI run
+     - The datasheet gives the power at every corner and LO amplitude. The shared tail's current does
+       not follow the LO amplitude, and the pair at ff draws 11.61 mW at 300 mV and 11.66 mW at 600 mV
+       of LO.
+     - datasheet section 12.3, from make iq-mismatch
 
 9. Review of the quadrature plan
 --------------------------------

@@ -87,37 +87,42 @@ the I output by 90 degrees for an RF below the LO.
 
 The table below gives the pair at tt, ss and ff from `signoff run signoff/mixer_iq.toml` in the CI run
 of this version (`bash .ci/run` on a clean clone), which ended SIGNOFF PASS (switch_quad and lo_driver
-extracted, the other blocks schematic), and the worst of 30 fixed-seed mismatch samples at tt from
-`make iq-mismatch` (doc/iq_mismatch.md), which runs outside CI and was stopped after the tt samples for
-time, so ss and ff were not run on this version. The image rejection is that of ideal combining of the
-two IF outputs. No row of the pair is locked: its limits are those of the single mixer carried to each
-channel and the targets of the pair's plan.
+extracted, the other blocks schematic), and the mismatch spread from `make iq-mismatch`
+(doc/iq_mismatch.md), which runs 30 fixed-seed samples at each corner outside CI. The image rejection
+is that of ideal combining of the two IF outputs, with LO sources in antiphase and of equal amplitude
+unless a row says otherwise. No row of the pair is locked: its limits are those of the single mixer
+carried to each channel and the targets of the pair's plans.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Gain, I / Q channel | at least 4 dB | 7.52 / 7.52 dB | 6.36 / 6.35 dB | 7.72 / 7.72 dB |
-| Lower channel gain, band edge (RF 2.4835 GHz) | at least 4 dB | 7.51 dB | 6.30 dB | 7.72 dB |
-| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.04 / 6.40 dB | 7.72 / 7.71 dB |
-| Image rejection, matched | at least 40 dB | 73.3 dB | 70.1 dB | 77.6 dB |
-| Gain imbalance / phase error, matched | | 0.002 dB / -0.02 deg | -0.004 dB / -0.03 deg | 0.000 dB / 0.02 deg |
-| Image rejection, worst of 30 | at least 30 dB | 29.9 dB (missed) | not run | not run |
-| Phase error / gain imbalance sigma over 30 samples | | 2.2 deg / 0.052 dB | not run | not run |
+| Gain, I / Q channel | at least 4 dB | 7.49 / 7.49 dB | 5.95 / 5.96 dB | 7.69 / 7.69 dB |
+| Lower channel gain, band edge (RF 2.4835 GHz) | at least 4 dB | 7.49 dB | 5.68 dB | 7.68 dB |
+| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.49 / 7.49 dB | 5.60 / 6.08 dB | 7.69 / 7.69 dB |
+| Lower channel gain at 1.08 V, 150 mV of LO at 5.167 GHz | at least 4 dB | | | 6.64 dB |
+| Image rejection, matched | at least 40 dB | 75.0 dB | 58.9 dB | 73.9 dB |
+| Gain imbalance / phase error, matched | | 0.001 dB / -0.02 deg | 0.010 dB / -0.11 deg | 0.001 dB / 0.02 deg |
+| Image rejection, one LO source 1 dB weaker and 5 degrees late, worse source | at least 30 dB | 43.8 dB | 40.3 dB | 50.9 dB |
+| Image rejection, worst of 30 (CI at tt) | at least 30 dB | 32.9 dB | 33.6 dB | 32.8 dB |
+| Phase error / gain imbalance sigma over 30 samples | target 0.8 deg | 1.04 deg / 0.039 dB | 1.06 deg / 0.099 dB | 1.11 deg / 0.035 dB |
 | IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 dB | 0.221 dB | 0.046 dB |
-| LO-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 70.9 dB | not run | not run |
-| RF-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 37.7 dB | not run | not run |
-| Wake-up of both channels | at most 300 ns | 47.5 ns | 70 ns | 35 ns |
-| Supply power at 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.16 / 8.45 mW | - / 4.91 / - mW | - / 11.64 / - mW |
-| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.45 uA |
-| Divider gate stress in power-down | at most 1.32 V | | | 1.10 V |
-| Gain 30 ns after a late LO / gate peak | at least 4 dB / at most 1.32 V | 7.51 dB / 1.11 V | 6.29 dB / 1.05 V | 7.79 dB / 1.07 V |
-| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 78 deg |
+| LO-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 72.4 dB | 75.9 dB | 66.8 dB |
+| RF-to-IF isolation, worst of 30, lower channel | at least 30 dB (36 dB margin) | 38.3 dB | 41.1 dB | 39.9 dB |
+| Wake-up of both channels | at most 300 ns | 50 ns | 92.5 ns | 40 ns |
+| Supply power at 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.86 / 7.95 / 8.01 mW | 3.71 / 4.02 / 4.20 mW | 11.58 / 11.61 / 11.66 mW |
+| Power-down current, 600 mV of LO running | at most 5 uA | | | 1.62 uA |
+| Divider gate stress in power-down | at most 1.32 V | | | 1.19 V |
+| Gain 30 ns after a late LO / gate peak | at least 4 dB / at most 1.32 V | 7.48 dB / 1.10 V | 5.82 dB / 1.05 V | 7.76 dB / 1.10 V |
+| Stage1 self-bias phase margin | at least 45 deg | 82 deg | 99 deg | 76 deg |
 | Bias error 100 ns after a 1 us ramp | at most 10 percent | 0.8 % | 2.1 % | 0.3 % |
 
-Every row of signoff/mixer_iq.toml is met. The image rejection at the worst of 30 samples misses 30 dB
-at tt by 0.05 dB: the I/Q phase spreads with the threshold and length mismatch of the divider and of
-the stages behind it (design note "I/Q phase under mismatch"), while the gain imbalance stays near
-0.1 dB. The power at ff (11.64 mW) is above the 10 mW that the single mixer's row sets at tt, and is
-given for the integrator's budget. The miss and the runs not made stand in signoff/pending.
+The power at ss and ff and the 30-sample figures at ss and ff come from `make iq-mismatch`, which
+also runs the matched iq benches at every corner; every other figure comes from the CI run. Every row of
+signoff/mixer_iq.toml is met. The four clock devices of the divider share one tail, so an unbalanced
+LO from a real balun leaves at least 40 dB of image rejection at 300 mV (37.7 dB at ss with 600 mV,
+datasheet section 12.3). Under mismatch the I/Q phase sigma is 1.04 to 1.11 degrees, above the 0.8
+degree that the quadrature plan ("Quadrature accuracy of the I/Q pair") targets, which is listed in signoff/pending.
+The power at ff (11.6 mW) is above the 10 mW that the single mixer's row sets at tt, and is given for
+the integrator's budget.
 
 ## 4. Model
 
@@ -162,28 +167,31 @@ signoff/pending. It is the test command of CI.
 | `make typical-iq` | the I/Q pair's iq bench at tt, with its figures |
 | `make iq-mismatch` | the pair's iq bench at 30 samples at tt, ss and ff, outside CI, into doc/iq_mismatch.md |
 
-On a clean clone of this version with an empty HOME, `bash .ci/run` took 1913 s of wall time on 8
-cores and 9643 CPU seconds (160.7 CPU minutes, user 9591 s plus sys 51 s, as `make test` reports
-them): 180 Python tests, the drawings, the rule script and the four sign-off runs, each ending SIGNOFF
-PASS. That run shared the machine with three workers of `make iq-mismatch`, so both figures are upper
-bounds. On 2 cores the same CPU time gives about 80 minutes of wall time, inside CI's 120. The pair's
-30-sample runs (about 36 CPU minutes a corner) are outside CI, because with them the whole would pass
-200 CPU minutes.
+On a clean clone of this version with an empty HOME, `bash .ci/run` took 1619 s of wall time on 8
+cores and 10869 CPU seconds (181.2 CPU minutes, user 10812 s plus sys 57 s, as `/usr/bin/time`
+reports them), with nothing else running: 184 Python tests, the drawings, the rule script and the
+four sign-off runs, each ending SIGNOFF PASS. On 2 cores the same CPU time gives about 91 minutes
+of wall time, inside CI's 120. The image rejection of the pair at 30 samples runs in CI at tt; at ss
+and ff (about 40 CPU minutes a corner) it runs outside CI by `make iq-mismatch`, because with them the
+whole would pass 200 CPU minutes.
 
 ## 6. Open items
 
-signoff/pending lists what the I/Q pair leaves open outside CI: the image rejection at the worst of 30
-samples at tt (29.9 dB against 30 dB), and the 30-sample runs at ss and ff of this version, which were
-not made. The pair's 30-sample runs are outside CI because, beside the single mixer, they would take
-the whole of .ci/run past 200 CPU minutes; in CI the short .ac bench of the two amplifiers holds their
-share of the image rejection at 30 samples at every corner. Every row of the specification is met,
-and every configuration in signoff/ ends SIGNOFF PASS.
+signoff/pending lists what the I/Q pair leaves open: the I/Q phase sigma over 30 samples (1.04 to
+1.11 degrees against the 0.8 degree of the quadrature plan), so the image rejection at the worst
+sample is 32.8 to 33.6 dB, over the 30 dB row and under the 35 dB target. Four versions are recorded
+in the design note "I/Q phase under mismatch". Every row of the specification is met, and every
+configuration in signoff/ ends SIGNOFF PASS.
 
 Not run or not checked: antenna rules, density rules and wire resistance (the sign-off extracts
 capacitance only); only switch_quad and lo_driver are drawn, so every other block is simulated from
 its schematic, and the sign-off reports label those rows "met on the schematic"; mismatch is not
 simulated in the configurations of the two drawn cells, in the model bench or in the crossings; the
-crossings were not run on the I/Q pair; the taper's self-bias loop in each phase of the pair has no
+crossings were not run on the I/Q pair, except fast devices at 1.08 V and 85 C with 150 mV of LO,
+which is a row; the pair's mismatch runs are at 300 mV of LO only, and the unbalanced LO at 600 mV and
+the wake-up with 150 mV of LO were run once outside CI (datasheet, sections 12.3 and 12.5); the
+divider and the chains are not drawn, so the pair's systematic I/Q phase is a schematic figure with
+estimated wire loads; the taper's self-bias loop in each phase of the pair has no
 port to break in a bench, and its stability rests on a hand analysis (doc/design_review.rst, section
 6). The noise figure is an estimate, because ngspice has no periodic noise analysis. The datasheet
 still lacks linearity, input impedance and area (gap G1 of the design review), which later work adds.

@@ -354,9 +354,15 @@ of if_reference, so the divider's current follows the constant-gm reference. Eac
 coupled into a stage1 whose NMOS gate is self-biased and whose PMOS gate is biased from the same
 reference, then into a coupled, self-biased taper and one input of a drawn lo_driver. One replica_bias
 gives vgb to both quads, and both IF amplifiers mirror their tails from the one tail diode of a shared
-if_reference. With no LO the divider runs free at 2.7 GHz at tt, 2.5 GHz at ss and 3.0 GHz at ff
-(divider_free bench). At ss its free-running swing is too small for the chains, whose outputs then
-toggle at about 1.1 GHz.
+if_reference. With no LO the divider runs free at 2.43 GHz at tt, 2.11 GHz at ss and 2.61 GHz at ff,
+and the chains follow it at every corner (divider_free bench, `signoff sim signoff/mixer_iq.toml
+divider_free --corner tt,ss,ff --samples 0`, schematic).
+
+The clock bias from if_reference follows the constant-gm reference, 48.4, 33.7 and 66.8 uA at tt, ss
+and ff (iq_bias_start bench of the same kind of run), and the divider's tail images it 24 times. The
+shared-tail review's own decks of the whole pair read 1.05, 0.69 and 1.48 mA in the tail, a little
+under 24 times, because the tail devices sit below saturation (0.19, 0.12 and 0.23 V on the tail node
+in the lo_buffer_iq bench with 50 uA of clock bias).
 
 ### 12.2 Pins
 
@@ -386,42 +392,51 @@ The cells below are added for the pair. The others are those of rx_mixer.
 The operating conditions are those of section 3 with the LO frequencies above. The table below gives
 the figures from `signoff run signoff/mixer_iq.toml` in the CI run of this version, which ended
 SIGNOFF PASS, with switch_quad and lo_driver extracted and the other blocks from their schematics,
-without mismatch.
+without mismatch. The power at ss and ff comes from the matched runs of `make iq-mismatch` on the
+same circuit, because the power rows run at tt only.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Gain, I / Q channel | at least 4 dB | 7.52 / 7.52 dB | 6.36 / 6.35 dB | 7.72 / 7.72 dB |
-| Lower channel gain at the band edge | at least 4 dB | 7.51 dB | 6.30 dB | 7.72 dB |
-| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.51 / 7.52 dB | 6.04 / 6.40 dB | 7.72 / 7.71 dB |
-| Image rejection | at least 40 dB | 73.3 dB | 70.1 dB | 77.6 dB |
-| LO-to-IF / RF-to-IF isolation, lower channel | | 107.5 / 79.7 dB | 101.6 / 64.6 dB | 102.8 / 84.0 dB |
-| Gate LO amplitude | | 542 mV | 376 mV | 597 mV |
-| Supply power, 300 mV of LO | at most 10 mW at tt | 8.16 mW | 4.91 mW | 11.64 mW |
-| Supply power, 150 / 600 mV of LO | at most 10 mW at tt | 7.75 / 8.45 mW | | |
-| Stage1 self-bias phase margin | at least 45 deg | 84 deg | 100 deg | 78 deg |
+| Gain, I / Q channel | at least 4 dB | 7.49 / 7.49 dB | 5.95 / 5.96 dB | 7.69 / 7.69 dB |
+| Lower channel gain at the band edge | at least 4 dB | 7.49 dB | 5.68 dB | 7.68 dB |
+| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.49 / 7.49 dB | 5.60 / 6.08 dB | 7.69 / 7.69 dB |
+| Lower channel gain at 1.08 V, 150 mV of LO at 5.167 GHz | at least 4 dB | | | 6.64 dB |
+| Image rejection | at least 40 dB | 75.0 dB | 58.9 dB | 73.9 dB |
+| Image rejection, 1 dB less and 5 degrees late on lo_p / lo_n | at least 30 dB | 58.0 / 43.8 dB | 46.2 / 40.3 dB | 67.1 / 50.9 dB |
+| LO-to-IF / RF-to-IF isolation, lower channel | | 109.6 / 74.3 dB | 99.1 / 58.4 dB | 104.3 / 82.9 dB |
+| Gate LO amplitude | | 538 mV | 226 mV | 595 mV |
+| Supply power, 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.86 / 7.95 / 8.01 mW | 3.71 / 4.02 / 4.20 mW | 11.58 / 11.61 / 11.66 mW |
+| Stage1 self-bias phase margin | at least 45 deg | 82 deg | 99 deg | 76 deg |
 
-The gate LO at ss is 69 percent of that at tt, so the pair's gain margin is smallest at the slow
-corner with a weak LO. The power at ff exceeds 10 mW, which the single mixer's row sets at tt only.
+Every figure of the table assumes LO sources in antiphase with equal amplitudes, except the row with
+one source weakened. The gate LO at ss is 42 percent of that at tt, because the divider's tail takes
+part of the latch swing and the clock bias falls to 34 uA there, so the pair's gain margin is smallest
+at the slow corner with a weak LO. The power at ff exceeds 10 mW, which the single mixer's row sets at
+tt only. With 600 mV on one source and 1 dB less and 5 degrees of lag on the other, the image
+rejection at ss is 37.7 dB at 5.0 GHz and 39.7 dB at 5.167 GHz (`signoff sim signoff/mixer_iq.toml iq
+--corner ss --at lo_amp=0.6 --at lo_weak=1,-1`, outside CI).
 
 ### 12.4 Mismatch
 
-The table below gives the spread over 30 fixed-seed mismatch samples at tt from `make iq-mismatch`
-(doc/iq_mismatch.md), outside CI, and the gain difference of the two amplifiers from the if_pair bench
-of the CI run. The 30-sample runs at ss and ff of this version were not made.
+The table below gives the spread over 30 fixed-seed mismatch samples at each corner from `make
+iq-mismatch` (doc/iq_mismatch.md), outside CI, and the gain difference of the two amplifiers from the
+if_pair bench of the CI run. In CI the image rejection row runs the same 30 samples at tt only,
+because the runs at ss and ff would take CI past 200 CPU minutes.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Image rejection, worst of 30 | at least 30 dB | 29.9 dB | not run | not run |
-| Phase error, sigma | | 2.2 deg | not run | not run |
-| Gain imbalance, sigma | | 0.052 dB | not run | not run |
-| Lower channel gain, worst of 30 | at least 4 dB | 6.99 dB | not run | not run |
-| LO-to-IF isolation, worst of 30 | at least 36 dB | 70.9 dB | not run | not run |
-| RF-to-IF isolation, worst of 30 | at least 36 dB | 37.7 dB | not run | not run |
+| Image rejection, worst of 30 | at least 30 dB | 32.9 dB | 33.6 dB | 32.8 dB |
+| Phase error, sigma | | 1.04 deg | 1.06 deg | 1.11 deg |
+| Gain imbalance, sigma | | 0.039 dB | 0.099 dB | 0.035 dB |
+| Lower channel gain, worst of 30 | at least 4 dB | 7.22 dB | 5.20 dB | 7.37 dB |
+| LO-to-IF isolation, worst of 30 | at least 36 dB | 72.4 dB | 75.9 dB | 66.8 dB |
+| RF-to-IF isolation, worst of 30 | at least 36 dB | 38.3 dB | 41.1 dB | 39.9 dB |
 | IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 dB | 0.221 dB | 0.046 dB |
 
 The image rejection at the worst sample is set by the I/Q phase, which spreads with the mismatch of
-the divider and of the stages behind it (design note "I/Q phase under mismatch"). It misses 30 dB at tt
-by 0.05 dB.
+the divider's data pairs and of the stages behind it (design note "I/Q phase under mismatch"). Its
+sigma stays above the 0.8 degree that the quadrature plan targets, so the worst sample is 2.8 to
+3.6 dB over the 30 dB row and under the 35 dB target.
 
 ### 12.5 Wake-up and power-down
 
@@ -431,12 +446,16 @@ wake, power-down and start-up figures of the CI run.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Wake-up of both channels to 1 dB of settled gain | at most 300 ns | 47.5 ns | 70 ns | 35 ns |
-| Power-down current, 600 mV of LO running | at most 5 uA | | | 2.45 uA |
-| Divider gate-to-drain or gate-to-source in power-down | at most 1.32 V | | | 1.10 V |
-| Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.51 dB | 6.29 dB | 7.79 dB |
-| Quad gate peak through that run | at most 1.32 V | 1.11 V | 1.05 V | 1.07 V |
+| Wake-up of both channels to 1 dB of settled gain | at most 300 ns | 50 ns | 92.5 ns | 40 ns |
+| Power-down current, 600 mV of LO running | at most 5 uA | | | 1.62 uA |
+| Divider gate-to-drain or gate-to-source in power-down | at most 1.32 V | | | 1.19 V |
+| Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.48 dB | 5.82 dB | 7.76 dB |
+| Quad gate peak through that run | at most 1.32 V | 1.10 V | 1.05 V | 1.10 V |
 | Reference and clock bias error 100 ns after a 1 us ramp | at most 10 percent | 0.8 % | 2.1 % | 0.3 % |
+
+With 150 mV of LO at ss the wake-up is 102.5 ns (`signoff sim signoff/mixer_iq.toml iq_wake --corner
+ss --at lo_amp=0.15`, outside CI), because the 34 uA of clock bias charges the clock nodes and the
+tail's gate.
 
 ### 12.6 Bench conditions
 
@@ -446,10 +465,10 @@ from the start that decays through the Cif bias resistors.
 
 | Bench | Stimulus | Run and reading | Figures |
 | --- | --- | --- | --- |
-| iq | en high, iref 20 uA, RF 2.5 mV on each source 100 MHz below the quad LO, LO 300 mV (or lo_amp) at 5 GHz (or lo_hz) | 50 ns transient, 30 ns to settle, 20 ns record | cg_i_db, cg_q_db, gain_imbalance_db, phase_error_deg, irr_db, lo_if_db, rf_if_db, power_mw |
-| iq_wake | as iq, en and iref rising at 10 ns from power-down | settled run, then a 250 ns transient, gain of each channel per 10 ns frame every 2.5 ns | wake_ns, gate_peak_v |
+| iq | en high, iref 20 uA, RF 2.5 mV on each source 100 MHz below the quad LO, LO 300 mV (or lo_amp) at 5 GHz (or lo_hz), lo_weak = 1 or -1 for 1 dB less and 5 degrees of lag on lo_p or lo_n | 50 ns transient, 30 ns to settle, 20 ns record | cg_i_db, cg_q_db, gain_imbalance_db, phase_error_deg, irr_db, lo_if_db, rf_if_db, power_mw |
+| iq_wake | as iq (LO at lo_amp, 5 GHz), en and iref rising at 10 ns from power-down | settled run, then a 250 ns transient, gain of each channel per 10 ns frame every 2.5 ns | wake_ns, gate_peak_v |
 | iq_sleep | en low, iref off, LO 600 mV and RF running | 40 ns transient, mean current over 20 ns to 40 ns, gate voltages of every divider device | pd_ua, divider_stress_v |
 | iq_late | asleep on a settled supply, en at 10 ns, LO and RF at 110 ns | 160 ns transient, record 140 ns to 160 ns | iq_gain_db, gate_peak_v |
-| iq_bias_start | vdd ramped over 1 us with en high, bias cells and both amplifiers' tails, a copy of the clock-bias diode | 2.1 us transient, currents at 1.1 us against 2.0 us to 2.1 us | bias_error_pct |
+| iq_bias_start | vdd ramped over 1 us with en high, bias cells and both amplifiers' tails, a copy of the divider's replica stack | 2.1 us transient, currents at 1.1 us against 2.0 us to 2.1 us | bias_error_pct |
 | iq_selfbias | idle LO, one extra phase broken between fb and in, into a driver and a mixer core | .op and two .ac injections | pm_deg |
 | if_pair | two if_amp on one if_reference, 300 fF loads | .ac at 100 MHz | gain_difference_db |

@@ -72,8 +72,7 @@ The table below gives the rows that the change adds to the pair's configuration.
 
 | Row | Bench | Limit | Corners |
 | --- | --- | --- | --- |
-| image_rejection | iq, 30 fixed-seed samples | at least 30 dB | tt in CI |
-| image_rejection_ss_ff_short | iq, 8 fixed-seed samples | at least 30 dB | ss and ff in CI |
+| image_rejection | iq, 30 fixed-seed samples | at least 30 dB | tt in CI, within its 200 CPU minutes |
 | image_rejection_ss_ff | iq, 30 fixed-seed samples | at least 30 dB | ss and ff by make iq-mismatch |
 | image_rejection_lo_imbalance | iq, no mismatch, 1 dB less and 5 degrees late on one LO source, each source | at least 30 dB | tt, ss, ff |
 | iq_gain_fast_low_supply | iq, 1.08 V, 150 mV of LO at 5.167 GHz | at least 4 dB | ff |
