@@ -507,8 +507,10 @@ integrator, and varactors on the I taper outputs. Its review showed the three bl
 
 The change of the divider was reviewed before the pairs were lengthened, by one reviewer with only
 the specification, the quadrature plan and the cells. The reviewer ran its own decks of the whole
-pair with the kit's models. The table below gives each finding, with what was done and what covers
-it. Figures after "now" come from the version in cells/.
+pair with the kit's models, every block from its schematic. The table below gives each finding, with
+what was done and what covers it. Figures after "now" come from the version in cells/, from the
+named `signoff sim` runs with switch_quad and lo_driver extracted, or from the reviewer's deck on the
+schematic where the finding says so.
 
 .. list-table::
    :header-rows: 1
@@ -614,9 +616,11 @@ The cases below were found while the quadrature fix was built, each with a desig
      - iq_gain_lo_range at ss; iq_rf_if_isolation by make iq-mismatch
    * - B8
      - With lo_weak = 1 the lo_buffer_iq bench stopped with "record does not cover the tone window",
-       because ngspice wrote its first point a fraction of a step after the start of the record.
-     - The tone window starts at the later of the two.
-     - test_record_starting_a_fraction_of_a_step_late
+       because ngspice wrote its first point a fraction of a step after the start of the record (note
+       "Tone window of the LO buffer bench").
+     - The tone window starts at the first point when that is at most one print step (2 ps) late,
+       and a later start is refused.
+     - test_record_starting_a_fraction_of_a_step_late, test_record_starting_late_fails
    * - B9
      - The image rejection at the worst of 30 samples at ss was 29.7 dB with the minimum-length data
        and cross-coupled pairs, which lead the divider's share (note "Where the I/Q phase spread lies",

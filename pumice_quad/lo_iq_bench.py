@@ -21,6 +21,7 @@ from pumice_quad import fft, post
 START_S = 20e-9
 STOP_S = 30e-9
 GRID_PER_PERIOD = 512
+LATE_START_S = 2e-12         # one print step of the benches
 LOCK_TOLERANCE = 1e-3
 
 
@@ -63,7 +64,10 @@ def tone(time, values, hz, start, stop):
     """Complex amplitude (peak value and phase) over whole periods.
 
     ngspice may write its first point a fraction of a step after the
-    start of the record, so the window starts at the later of the two."""
+    start of the record, so a start up to LATE_START_S late moves the
+    window; a later start is a truncated record."""
+    if time[0] > start + LATE_START_S:
+        raise fft.RecordError("record starts after the tone window")
     first, last, count = whole_periods(hz, max(start, time[0]), stop)
     if time[0] > first + 1e-15 or time[-1] < last - 1e-15:
         raise fft.RecordError("record does not cover the tone window")

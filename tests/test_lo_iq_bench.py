@@ -40,3 +40,9 @@ def test_record_starting_a_fraction_of_a_step_late():
     time = np.linspace(5.0005e-9, 15e-9, 9997)
     amplitude = lo_iq_bench.tone(time, 0.3 * np.cos(2 * np.pi * 2.5e9 * time), 2.5e9, 5e-9, 15e-9)
     assert abs(amplitude) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_record_starting_late_fails():
+    time = np.linspace(6e-9, 15e-9, 9001)
+    with pytest.raises(fft.RecordError):
+        lo_iq_bench.tone(time, 0.3 * np.cos(2 * np.pi * 2.5e9 * time), 2.5e9, 5e-9, 15e-9)
