@@ -167,10 +167,10 @@ signoff/pending. It is the test command of CI.
 | `make typical-iq` | the I/Q pair's iq bench at tt, with its figures |
 | `make iq-mismatch` | the pair's iq bench at 30 samples at tt, ss and ff, outside CI, into doc/iq_mismatch.md |
 
-On a clean clone of this version with an empty HOME, `bash .ci/run` took 1619 s of wall time on 8
-cores and 10869 CPU seconds (181.2 CPU minutes, user 10812 s plus sys 57 s, as `/usr/bin/time`
-reports them), with nothing else running: 184 Python tests, the drawings, the rule script and the
-four sign-off runs, each ending SIGNOFF PASS. On 2 cores the same CPU time gives about 91 minutes
+On a clean clone of this version with an empty HOME, `bash .ci/run` took 1524 s of wall time on 8
+cores and 10262 CPU seconds (171.0 CPU minutes, user 10208 s plus sys 53 s, as `/usr/bin/time`
+reports them), with nothing else running: 185 Python tests, the drawings, the rule script and the
+four sign-off runs, each ending SIGNOFF PASS. On 2 cores the same CPU time gives about 86 minutes
 of wall time, inside CI's 120. The image rejection of the pair at 30 samples runs in CI at tt; at ss
 and ff (about 40 CPU minutes a corner) it runs outside CI by `make iq-mismatch`, because with them the
 whole would pass 200 CPU minutes.
