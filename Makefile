@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN    := switch_quad lo_driver if_amp if_reference
+JOINED   := if_amp if_reference
 CORNER   ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest gds rules signoff typical bench triode-fit sizing plots layout-png crossings sweeps mismatch typical-iq iq-mismatch clean
+.PHONY: test pytest gds netlists rules signoff area typical bench triode-fit sizing plots layout-png crossings sweeps mismatch typical-iq iq-mismatch linearity clean
 
 # ----------------------------------------------------------------------
 # the test command of the README
@@ -21,14 +23,23 @@ pytest:
 gds:
 	$(KLAYOUT) -r layout/draw_cells.py -rd out=build/gds
 
+# Magic's netlists of the amplifier and its reference, with the fingers of
+# each device joined as the schematic has them, for the mixer benches.
+netlists: gds
+	@for cell in $(JOINED); do \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	    $(PYTHON) -m pumice_quad.fingers $$cell cells/$$cell.sp build/extracted/$$cell.spice \
+	        build/netlists/$$cell.spice || exit 1; \
+	done
+
 # LU.b and the wide-line spacing rules, measured apart from the kit's deck.
 # A missing GDS fails.
 rules: gds
-	$(PYTHON) -m pumice_quad.rules build/gds/switch_quad.gds build/gds/lo_driver.gds
+	$(PYTHON) -m pumice_quad.rules $(DRAWN:%=build/gds/%.gds)
 
 # Every configuration runs whole, even after one fails, and the target
 # fails if any did.
-signoff: gds
+signoff: netlists
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -40,10 +51,10 @@ signoff: gds
 # ----------------------------------------------------------------------
 # while designing
 # ----------------------------------------------------------------------
-typical: gds
+typical: netlists
 	signoff sim signoff/mixer.toml mixer --corner tt --samples 0
 
-bench: gds
+bench: netlists
 	signoff sim signoff/mixer.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # Refits the switch unit at tt, ss and ff and rewrites sizing/triode_fit.json.
@@ -61,7 +72,7 @@ CROSSING_BENCHES := mixer wake sleep startup selfbias restart rest
 CROSSING_CORNERS := ss_hot,ff_cold,ff_low,ss_bcs,ff_wcs
 CROSSING_SIM     := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
 
-crossings: gds
+crossings: netlists
 	@mkdir -p build
 	$(CROSSING_SIM) > build/crossings.log 2>&1; \
 	status=$$?; \
@@ -81,7 +92,7 @@ SWEEP_STEPS := \
 	"mixer --corner tt_85 --samples 0 --out build/sweeps/check_temperature" \
 	"mixer --corner tt --samples 0 --at lo_amp=0.15 --out build/sweeps/check_lo_amp"
 
-sweeps: gds
+sweeps: netlists
 	@mkdir -p build; rm -f build/sweeps.log; status=0; \
 	for step in $(SWEEP_STEPS); do \
 	    echo "== $(SWEEP_SIM) $$step" >> build/sweeps.log; \
@@ -100,6 +111,10 @@ mismatch:
 plots: layout-png
 	$(PYTHON) -m pumice_quad.plots build/signoff/mixer/spec build/sweeps doc
 
+# Drawn boxes and the estimated area of both top cells.
+area: gds
+	$(PYTHON) -m pumice_quad.area --markdown
+
 # The layout views of doc/, from the GDS of the last make gds.
 layout-png:
 	$(KLAYOUT) -r layout/plot_cells.py -rd gds=build/gds -rd doc=doc
@@ -110,16 +125,41 @@ clean:
 # ----------------------------------------------------------------------
 # I/Q pair
 # ----------------------------------------------------------------------
-typical-iq: gds
+typical-iq: netlists
 	signoff sim signoff/mixer_iq.toml iq --corner tt --samples 0
 
 # The 30-sample runs of the iq bench at tt, ss and ff, outside CI for CPU
 # time. The record in doc/ is written even when a sample misses or fails.
 IQ_MISMATCH_SIM := signoff sim mismatch/iq_mismatch.toml iq --samples 30 -j 7 --out build/iq_mismatch
 
-iq-mismatch: gds
+iq-mismatch: netlists
 	@mkdir -p build
 	$(IQ_MISMATCH_SIM) > build/iq_mismatch.log 2>&1; \
 	status=$$?; \
 	$(PYTHON) -m pumice_quad.iq_mismatch build/iq_mismatch/spec doc/iq_mismatch.md "$(IQ_MISMATCH_SIM)" || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------
+# linearity
+# ----------------------------------------------------------------------
+# Compression and two-tone sweeps of the mixer and of both channels of the
+# pair at tt, ss and ff, outside CI. The record in doc/ is written even
+# when a run fails.
+LINEARITY_OUT   ?= build/linearity
+COMPRESSION_DBM := -20,-18,-16,-14,-12,-10,-8,-6,-4
+TWO_TONE_DBM    := -35,-30,-25,-20
+LINEARITY_STEPS := \
+	"linearity/linearity.toml compression --at rf_dbm=$(COMPRESSION_DBM) --out $(LINEARITY_OUT)/compression" \
+	"linearity/linearity.toml two_tone --at rf_dbm=$(TWO_TONE_DBM) --out $(LINEARITY_OUT)/two_tone" \
+	"linearity/linearity_iq.toml iq_compression --at rf_dbm=$(COMPRESSION_DBM) --out $(LINEARITY_OUT)/iq_compression" \
+	"linearity/linearity_iq.toml iq_two_tone --at rf_dbm=$(TWO_TONE_DBM) --out $(LINEARITY_OUT)/iq_two_tone"
+
+linearity: gds
+	@mkdir -p $(LINEARITY_OUT); rm -f $(LINEARITY_OUT).log; status=0; \
+	for step in $(LINEARITY_STEPS); do \
+	    echo "== signoff sim $$step --corner tt,ss,ff --samples 0 -j 3" >> $(LINEARITY_OUT).log; \
+	    signoff sim $$step --corner tt,ss,ff --samples 0 -j 3 >> $(LINEARITY_OUT).log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m pumice_quad.linearity record $(LINEARITY_OUT) doc/linearity.md \
+	    "$(COMPRESSION_DBM)" "$(TWO_TONE_DBM)" "make linearity" || status=1; \
 	exit $$status

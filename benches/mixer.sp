@@ -35,7 +35,7 @@ cifp    if_p    0       300f
 cifn    if_n    0       300f
 
 .option reltol=1e-4 method=gear
-.save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.g_p) v(xdut.g_n) v(vdd) i(vdd)
+.save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.g_p) v(xdut.g_n) v(vdd) i(vdd) i(vrfp) i(vrfn)
 
 * ----------------------------------------------------------------------
 * run: 50 ns to settle, 20 ns of record (two IF periods)
@@ -50,7 +50,8 @@ let rfd  = v(rf_p) - v(rf_n)
 let ifd  = v(if_p) - v(if_n)
 let god  = v(xdut.g_p) - v(xdut.g_n)
 let psup = -v(vdd) * i(vdd)
-wrdata mixer.txt rfd ifd god psup
+let ird  = (i(vrfn) - i(vrfp)) / 2
+wrdata mixer.txt rfd ifd god psup ird
 meas tran gate_p max v(xdut.g_p)
 meas tran gate_n max v(xdut.g_n)
 let gate_peak_v = gate_p

@@ -13,10 +13,12 @@ xrbias_p     bias         ifa_p                     vss          rhigh        w=
 xrbias_n     bias         ifa_n                     vss          rhigh        w=0.5u  l=7u     b=0
 
 * ------------------------------------------------------------------ degenerated pair
+* The degeneration is 0.5 um long, the kit's shortest rppd, and 16.4 um wide for the same
+* 12 ohm, because most of a short rppd is its contact ends.
 xpair_p      if_n         ifa_p        source_p     vss          sg13_lv_nmos w=40u   l=0.13u  ng=16 as=13.6p ad=13.6p ps=90.88u pd=90.88u   $ 10 uA/um at tt
 xpair_n      if_p         ifa_n        source_n     vss          sg13_lv_nmos w=40u   l=0.13u  ng=16 as=13.6p ad=13.6p ps=90.88u pd=90.88u   $ 10 uA/um at tt
-xrdeg_p      source_p     tail                      vss          rppd         w=10u   l=0.2u   b=0                                           $ about 12 ohm, light degeneration
-xrdeg_n      source_n     tail                      vss          rppd         w=10u   l=0.2u   b=0                                           $ about 12 ohm, light degeneration
+xrdeg_p      source_p     tail                      vss          rppd         w=16.4u l=0.5u   b=0                                           $ about 12 ohm, light degeneration
+xrdeg_n      source_n     tail                      vss          rppd         w=16.4u l=0.5u   b=0                                           $ about 12 ohm, light degeneration
 
 * ------------------------------------------------------------------ loads
 * The loads are 2 um wide at the same resistance, because the kit draws their sheet and

@@ -12,12 +12,13 @@ GDS = globals().get("gds", "build/gds")
 DOC = globals().get("doc", "doc")
 LAYER_PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
-# layers shown: activ, gate poly, contact, metal 1 to 3, vias, wells and implants
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
+# layers shown: activ, gate poly, contact, metal 1 to 5, vias, MIM, wells and implants
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0),
+         (49, 0), (50, 0), (66, 0), (67, 0), (36, 0)}
 LONGEST = 800
 
 
-for cell in ("switch_quad", "lo_driver"):
+for cell in ("switch_quad", "lo_driver", "if_amp", "if_reference"):
     path = os.path.join(GDS, cell + ".gds")
     if not os.path.exists(path):
         raise RuntimeError(f"missing {path}: run make gds first")

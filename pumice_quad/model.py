@@ -163,6 +163,7 @@ class Figures:
     nf_dsb_db: float
     output_resistance: float
     noise: "Noise"
+    input_impedance: complex
 
 
 def rf_solution(mixer, if_hz):
@@ -186,7 +187,21 @@ def gain_figures(mixer, if_hz):
     quad = node_vector(voltages, "ifq_p", 0) - node_vector(voltages, "ifq_n", 0)
     converted = output(mixer, voltages, if_hz, 0)
     leaked = output(mixer, voltages, if_hz - mixer.lo_hz, -1)
-    return (ratio_db(converted, pins), ratio_db(quad, pins), ratio_db(pins, leaked), matrix)
+    return (ratio_db(converted, pins), ratio_db(quad, pins), ratio_db(pins, leaked), matrix,
+            input_impedance(voltages))
+
+
+def input_impedance(voltages):
+    """Differential impedance at the RF pins, at +f_rf, from the solution of rf_solution.
+
+    The RF is solved at the sideband f_if - f_lo, whose phasors are the
+    conjugates of those at the positive RF frequency.
+    """
+    pin_p = node_vector(voltages, "pin_p", -1)
+    pin_n = node_vector(voltages, "pin_n", -1)
+    current_p = (0.5 - pin_p) / SOURCE_OHM
+    current_n = (-0.5 - pin_n) / SOURCE_OHM
+    return np.conj((pin_p - pin_n) / ((current_p - current_n) / 2.0))
 
 
 def lo_feedthrough_db(mixer):
@@ -280,12 +295,12 @@ def ring_noise(mixer, matrix, if_hz):
 
 def figures(mixer, if_hz, amplifier_noise):
     """amplifier_noise(resistance) gives the amplifier's own output noise density."""
-    cg_db, quad_db, rf_if_db, matrix = gain_figures(mixer, if_hz)
+    cg_db, quad_db, rf_if_db, matrix, impedance = gain_figures(mixer, if_hz)
     resistance = output_resistance(mixer, if_hz)
     noise = ring_noise(mixer, matrix, if_hz)
     noise.amplifier = amplifier_noise(resistance)
     return Figures(cg_db, quad_db, rf_if_db, lo_feedthrough_db(mixer), noise.nf_dsb_db,
-                   resistance, noise)
+                   resistance, noise, impedance)
 
 
 # ----------------------------------------------------------------------
@@ -419,6 +434,8 @@ def main(arguments=None):
         "model_lo_if_db": main_result.lo_if_db,
         "nf_dsb_db": main_result.nf_dsb_db,
         "ring_output_ohm": main_result.output_resistance,
+        "model_zin_re_ohm": main_result.input_impedance.real,
+        "model_zin_im_ohm": main_result.input_impedance.imag,
         "noise_sources_pct": main_result.noise.share_pct("sources"),
         "noise_elements_pct": main_result.noise.share_pct("elements"),
         "noise_switches_pct": main_result.noise.share_pct("switches"),
@@ -437,6 +454,8 @@ def main(arguments=None):
         lines["cg_db"] = measured["cg_db"]
         lines["rf_if_db"] = measured["rf_if_db"]
         lines["lo_if_db"] = measured["lo_if_db"]
+        lines["zin_re_ohm"] = measured["zin_re_ohm"]
+        lines["zin_im_ohm"] = measured["zin_im_ohm"]
         lines["gain_error_db"] = abs(main_result.cg_db - measured["cg_db"])
     lines["model_cpu_s"] = runner.cpu_s.get("model", 0.0)
     if measured is not None:

@@ -49,7 +49,21 @@ def mixer(folder):
     start, stop = 50e-9, 70e-9
     figures = gain_figures(data, start, stop)
     figures["power_mw"] = 1e3 * fft.mean(data["time"], data["psup"], start, stop)
+    figures.update(input_impedance(data, start, stop))
     return figures
+
+
+def input_impedance(data, start, stop):
+    """Differential impedance at the RF pins, from the pin voltage and the source current."""
+    if "ird" not in data:
+        raise fft.RecordError("record has no RF pin current (ird)")
+    time = data["time"]
+    voltage = fft.tone(time, data["rfd"], RF_HZ, start, stop)
+    current = fft.tone(time, data["ird"], RF_HZ, start, stop)
+    if abs(current) == 0.0:
+        raise fft.RecordError("no RF current at the pins")
+    impedance = voltage / current
+    return {"zin_re_ohm": float(impedance.real), "zin_im_ohm": float(impedance.imag)}
 
 
 def quad(folder):

@@ -161,8 +161,10 @@ def test_post_mixer_on_synthetic_record(tmp_path, capsys):
         + 1e-4 * np.cos(2 * np.pi * 2.5e9 * time)
     god = 0.8 * np.cos(2 * np.pi * 2.5e9 * time)
     psup = np.full_like(time, 6e-3)
-    rows = np.column_stack([time, rfd, ifd, god, psup])
-    np.savetxt(tmp_path / "mixer.txt", rows, header="time rfd ifd god psup", comments="")
+    impedance = 40.0 - 120.0j
+    ird = np.real(5e-3 / impedance * np.exp(2j * np.pi * 2.4e9 * time))
+    rows = np.column_stack([time, rfd, ifd, god, psup, ird])
+    np.savetxt(tmp_path / "mixer.txt", rows, header="time rfd ifd god psup ird", comments="")
     assert post.main(["post", "mixer", str(tmp_path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(lines["cg_db"]) == pytest.approx(20 * math.log10(2), abs=0.01)
@@ -170,3 +172,16 @@ def test_post_mixer_on_synthetic_record(tmp_path, capsys):
     assert float(lines["lo_if_db"]) == pytest.approx(20 * math.log10(0.8 / 1e-4), abs=0.01)
     assert float(lines["power_mw"]) == pytest.approx(6.0, rel=1e-6)
     assert float(lines["lo_gate_mv"]) == pytest.approx(400.0, rel=1e-4)
+    assert float(lines["zin_re_ohm"]) == pytest.approx(40.0, rel=1e-3)
+    assert float(lines["zin_im_ohm"]) == pytest.approx(-120.0, rel=1e-3)
+
+
+def test_post_mixer_without_pin_current_fails(tmp_path, capsys):
+    from pumice_quad import post
+    step = 2e-12
+    time = np.arange(49e-9, 90e-9 + step / 2, step)
+    tone = np.cos(2 * np.pi * 2.4e9 * time)
+    rows = np.column_stack([time, tone, tone, tone, tone])
+    np.savetxt(tmp_path / "mixer.txt", rows, header="time rfd ifd god psup", comments="")
+    assert post.main(["post", "mixer", str(tmp_path)]) == 1
+    assert "zin_re_ohm" not in capsys.readouterr().out

@@ -90,7 +90,7 @@ RESISTIVE_LOAD = [("ifq_p", None, 1 / 100.0), ("ifq_n", None, 1 / 100.0)]
 def test_ideal_square_gives_two_over_pi():
     gate = conductance.trapezoid_gate(THETA, 0.5, 0.5, 0.0)
     mixer = mixer_of(terminal_matrix(switch_waveforms(gate, 0.1, 0.5)), STIFF_PINS)
-    _, quad_db, _, _ = model.gain_figures(mixer, IF_HZ)
+    _, quad_db, _, _, _ = model.gain_figures(mixer, IF_HZ)
     assert quad_db == pytest.approx(db(2 / math.pi), abs=0.01)
 
 
@@ -99,9 +99,22 @@ def test_overlapped_trapezoid_matches_the_direct_ratio():
     switches = switch_waveforms(gate, 0.1, 0.5)
     direct = ring.direct_ratio_gain(switches["m1"], switches["m2"])
     mixer = mixer_of(terminal_matrix(switches), STIFF_PINS)
-    _, quad_db, _, _ = model.gain_figures(mixer, IF_HZ)
+    _, quad_db, _, _, _ = model.gain_figures(mixer, IF_HZ)
     assert direct < 2 / math.pi * 10 ** (-0.05 / 20)
     assert quad_db == pytest.approx(db(direct), abs=0.1)
+
+
+def test_input_impedance_of_a_bridge_always_on():
+    # Four equal switches always on balance the IF nodes, so the pins see
+    # two on-resistances in parallel, beside the susceptance across them.
+    on_resistance, susceptance = 40.0, 2e-3
+    switches = {name: np.full(model.PUMP_STEPS, 1 / on_resistance) for name, _, _ in model.SWITCHES}
+    across = [("pin_p", "pin_n", 1j * susceptance)]
+    mixer = mixer_of(terminal_matrix(switches), across)
+    impedance = model.gain_figures(mixer, IF_HZ)[4]
+    expected = 1 / (1 / on_resistance + 1j * susceptance)
+    assert impedance.real == pytest.approx(expected.real, rel=1e-3)
+    assert impedance.imag == pytest.approx(expected.imag, rel=1e-3)
 
 
 def square_record(tmp_path, on_resistance=50.0, swap_phase=False, name="pump.txt"):
@@ -181,7 +194,7 @@ def test_square_commutator_noise_is_that_of_the_on_path():
     gate = conductance.trapezoid_gate(THETA, 1.0, 1.0, 0.0)
     mixer = mixer_of(terminal_matrix(switch_waveforms(gate, 1 / 50.0, 1.0)),
                      temp_k=model.REFERENCE_K)
-    _, _, _, matrix = model.gain_figures(mixer, IF_HZ)
+    _, _, _, matrix, _ = model.gain_figures(mixer, IF_HZ)
     noise = model.ring_noise(mixer, matrix, IF_HZ)
     total, signal = noise.total, noise.signal
     expected = 4 * model.BOLTZMANN * model.REFERENCE_K * 2 * (50.0 + 50.0)
