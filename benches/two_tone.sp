@@ -53,16 +53,18 @@ cifn    if_n    0       300f
 .save v(rfs_p) v(rfs_n) v(rf_p) v(rf_n) v(if_p) v(if_n)
 
 * ----------------------------------------------------------------------
-* run: 40 ns to settle, 100 ns of record (one period of the 10 MHz grid)
+* run: 140 ns to settle, 100 ns of record (one period of the 10 MHz grid)
 * ----------------------------------------------------------------------
-* The record starts 2 ns early, because the drift of the window is read
-* against the nanosecond before it.
+* At ss the tones still settle by a few hundredths of a dB after 40 ns,
+* which puts skirts near -50 dBc on the product lines, so the record
+* waits 140 ns. It starts 2 ns early, because the drift of the window is
+* read against the nanosecond before it.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2p 140n 38n 4p
+tran 2p 240n 138n 4p
 let rfsd       = v(rfs_p) - v(rfs_n)
 let rfd        = v(rf_p) - v(rf_n)
 let ifd        = v(if_p) - v(if_n)

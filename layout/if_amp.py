@@ -553,37 +553,33 @@ def plate_tab(sheet, x1, x2, plate_bottom, y):
     cut_grid(sheet, VIA4, (x1 + x2) / 2, y, 2, 1)
 
 
+def small_mim(sheet, x, y, size, nets, side, top_end, bus_taps):
+    """A filter or neutralization MIM, its top plate and bottom tab on their buses."""
+    sheet.device("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
+    top, bottom = nets
+    centre = x + size / 2
+    h = LANDING_TM1 / 2
+    landing(sheet, centre, BUSES[top])
+    sheet.box(TOPMETAL1, centre - h, BUSES[top], centre + h, top_end)
+    bus_taps[top].append(centre)
+    outer = x - PLATE_MARGIN if side < 0 else x + size + PLATE_MARGIN
+    plate_tab(sheet, outer, outer - side * 0.8, y - PLATE_MARGIN, BUSES[bottom])
+    bus_taps[bottom].append(outer - side * 0.4)
+
+
 def draw_capacitors(sheet, strap_x, taps):
     bus_taps = {net: [] for net in BUSES}
-    h = LANDING_TM1 / 2
     for half, side in (("p", -1), ("n", 1)):
         mirror_x = lambda x, size: x if side < 0 else -x - size
 
         # filter
         x, y = FILTER_ORIGIN
-        x = mirror_x(x, FILTER_SIZE)
-        sheet.device("cmim", {"w": f"{FILTER_SIZE:g}u", "l": f"{FILTER_SIZE:g}u"}, x, y)
-        top, bottom = FILTER[half]
-        centre = x + FILTER_SIZE / 2
-        landing(sheet, centre, BUSES[top])
-        sheet.box(TOPMETAL1, centre - h, BUSES[top], centre + h, y + 1.0)
-        bus_taps[top].append(centre)
-        outer = x - PLATE_MARGIN if side < 0 else x + FILTER_SIZE + PLATE_MARGIN
-        plate_tab(sheet, outer, outer - side * 0.8, y - PLATE_MARGIN, BUSES[bottom])
-        bus_taps[bottom].append(outer - side * 0.4)
+        small_mim(sheet, mirror_x(x, FILTER_SIZE), y, FILTER_SIZE, FILTER[half], side, y + 1.0, bus_taps)
 
         # neutralization, with the input MIM's top plate brought down onto its own
         x, y = NEUTRAL_ORIGIN
-        x = mirror_x(x, NEUTRAL_SIZE)
-        sheet.device("cmim", {"w": f"{NEUTRAL_SIZE:g}u", "l": f"{NEUTRAL_SIZE:g}u"}, x, y)
-        top, bottom = NEUTRAL[half]
-        centre = x + NEUTRAL_SIZE / 2
-        landing(sheet, centre, BUSES[top])
-        sheet.box(TOPMETAL1, centre - h, BUSES[top], centre + h, INPUT_ORIGIN[1] + 1.0)
-        bus_taps[top].append(centre)
-        outer = x - PLATE_MARGIN if side < 0 else x + NEUTRAL_SIZE + PLATE_MARGIN
-        plate_tab(sheet, outer, outer - side * 0.8, y - PLATE_MARGIN, BUSES[bottom])
-        bus_taps[bottom].append(outer - side * 0.4)
+        small_mim(sheet, mirror_x(x, NEUTRAL_SIZE), y, NEUTRAL_SIZE, NEUTRAL[half], side,
+                  INPUT_ORIGIN[1] + 1.0, bus_taps)
 
         # input
         x, y = INPUT_ORIGIN

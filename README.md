@@ -119,7 +119,7 @@ The power at ss and ff and the 30-sample figures at ss and ff come from `make iq
 also runs the matched iq benches at every corner; every other figure comes from the CI run. Every row of
 signoff/mixer_iq.toml is met. The four clock devices of the divider share one tail, so an unbalanced
 LO from a real balun leaves at least 40 dB of image rejection at 300 mV (37.7 dB at ss with 600 mV,
-datasheet section 12.3). Under mismatch the I/Q phase sigma is 1.04 to 1.11 degrees, above the 0.8
+datasheet section 14.3). Under mismatch the I/Q phase sigma is 1.04 to 1.11 degrees, above the 0.8
 degree that the quadrature plan ("Quadrature accuracy of the I/Q pair") targets, which is listed in signoff/pending.
 The power at ff (11.6 mW) is above the 10 mW that the single mixer's row sets at tt, and is given for
 the integrator's budget.
@@ -189,7 +189,7 @@ its schematic, and the sign-off reports label those rows "met on the schematic";
 simulated in the configurations of the two drawn cells, in the model bench or in the crossings; the
 crossings were not run on the I/Q pair, except fast devices at 1.08 V and 85 C with 150 mV of LO,
 which is a row; the pair's mismatch runs are at 300 mV of LO only, and the unbalanced LO at 600 mV and
-the wake-up with 150 mV of LO were run once outside CI (datasheet, sections 12.3 and 12.5); the
+the wake-up with 150 mV of LO were run once outside CI (datasheet, sections 14.3 and 14.5); the
 divider and the chains are not drawn, so the pair's systematic I/Q phase is a schematic figure with
 estimated wire loads; the taper's self-bias loop in each phase of the pair has no
 port to break in a bench, and its stability rests on a hand analysis (doc/design_review.rst, section

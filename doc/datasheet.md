@@ -16,7 +16,7 @@ resistors (Rb) from a diode-connected replica of a switch unit at a fixed curren
 switch overdrive follows the threshold over process and temperature. Rhigh resistors hold all four
 ring nodes at vss. The IF amplifier is biased at constant transconductance by a beta multiplier whose
 NMOS is a scaled copy of the pair. The multiplier, its start-up and the tail diode form the cell
-if_reference, which the I/Q pair shares between its two amplifiers (section 12). With enable low the IP draws leakage only, and power-down switches
+if_reference, which the I/Q pair shares between its two amplifiers (section 14). With enable low the IP draws leakage only, and power-down switches
 hold the coupling nodes at the levels from which the mixer wakes in a known time.
 
 ```
@@ -54,8 +54,8 @@ The top cell rx_mixer has the pins below, in this order.
 | vdd, vss | supply | 1.08 V to 1.32 V, and ground |
 
 The cells below make up rx_mixer. Each is one hand-written SPICE subcircuit in cells/. The leaf
-cells switch_quad and lo_driver are drawn (section 10), and the others are simulated from their
-schematics with junction areas and estimated wire loads.
+cells switch_quad, lo_driver, if_amp and if_reference are drawn (section 12), and the others are
+simulated from their schematics with junction areas and estimated wire loads.
 
 | Cell | Kind | Ports |
 | --- | --- | --- |
@@ -65,8 +65,8 @@ schematics with junction areas and estimated wire loads.
 | replica_bias | leaf | iref vgb en_i pd_i vdd vss |
 | mixer_core | parent | rf_p rf_n lod_p lod_n vgb ifq_p ifq_n g_p g_n vss |
 | switch_quad | leaf, drawn | src_p src_n ifq_p ifq_n g_p g_n vss |
-| if_amp | leaf | ifq_p ifq_n if_p if_n tail_gate beta_p vdd_bias bias charge_i charge_n vdd vss |
-| if_reference | leaf | tail_gate beta_p vdd_bias bias clk_bias en_i pd_i charge_i vdd vss |
+| if_amp | leaf, drawn | ifq_p ifq_n if_p if_n tail_gate beta_p vdd_bias bias charge_i charge_n vdd vss |
+| if_reference | leaf, drawn | tail_gate beta_p vdd_bias bias clk_bias en_i pd_i charge_i vdd vss |
 | power_down | leaf | en en_i pd_i charge_i charge_n g_p g_n vdd vss |
 
 The output clk_bias of if_reference feeds the divider of the I/Q pair and is left open in rx_mixer,
@@ -272,7 +272,15 @@ The stretch target of 12 dB is met at tt and ss and missed at ff by 0.44 dB. The
 frequency the estimate falls from 30.6 dB at 5 MHz, where the amplifier's flicker noise and the Cif
 high-pass act, to 11.6 dB at 100 MHz and 10.6 dB at 300 MHz (doc/sweeps.md, section 2).
 
-## 9. Sweeps
+## 9. Linearity
+
+LINEARITY
+
+## 10. RF input impedance
+
+IMPEDANCE
+
+## 11. Sweeps
 
 The sweeps below use the model, outside CI, through `make sweeps`, which writes doc/sweeps.md even
 when a run fails. In the last run every point finished and held 4 dB. Over the band, with the LO
@@ -287,7 +295,7 @@ tt at 85 C (model 7.87 dB, transistors 7.84 dB) and tt with 150 mV of LO (8.24 d
 
 ![Conversion gain against LO amplitude](gain_lo_amplitude.png)
 
-## 10. Layout
+## 12. Layout and area
 
 switch_quad and lo_driver are drawn by layout/draw_cells.py from the kit's PCells (`make gds`). The
 quad has two rows of 16 units of 5 um by 0.13 um with a dummy at each end, mirrored about the gate
@@ -314,7 +322,7 @@ line is wide enough for M1.f, Mn.f or TM2.bR (SG13G2 Layout Rules, Sections 5.16
 
 ![lo_driver layout](lo_driver_layout.png)
 
-## 11. Bench conditions
+## 13. Bench conditions
 
 Every bench is a plain ngspice deck in benches/, run at each corner through `signoff`, with gear
 integration, reltol 1e-4 and one thread. The sources have 50 ohm of resistance and real edges, and
@@ -339,9 +347,9 @@ The CPU time of one run at tt, single-threaded, is about 56 s for the mixer benc
 53 s for startup, 13 s for sleep, 5 s for restart, 2 s for rest, 1 s for selfbias, 85 s for model and
 30 s for pump.
 
-## 12. I/Q pair
+## 14. I/Q pair
 
-### 12.1 Description
+### 14.1 Description
 
 rx_mixer_iq is the quadrature version of the IP. Two switch quads, I and Q, each with its own Crf, take
 the RF from the same pins, and one LO buffer drives them 90 degrees apart. The LO pins take twice the
@@ -364,7 +372,7 @@ shared-tail review's own decks of the whole pair read 1.05, 0.69 and 1.48 mA in 
 under 24 times, because the tail devices sit below saturation (0.19, 0.12 and 0.23 V on the tail node
 in the lo_buffer_iq bench with 50 uA of clock bias).
 
-### 12.2 Pins
+### 14.2 Pins
 
 The top cell rx_mixer_iq has the pins below, in this order. The RF, enable, reference and supply pins
 are those of rx_mixer.
@@ -387,9 +395,25 @@ The cells below are added for the pair. The others are those of rx_mixer.
 | lo_divider | leaf | clk_p clk_n i_p i_n q_p q_n ibias tail_bias vdd vss |
 | power_down_iq | parent | en en_i pd_i charge_i charge_n g_i_p g_i_n g_q_p g_q_n clk_p clk_n vdd vss |
 
-### 12.3 Electrical characteristics
+### 14.3 Operating conditions
 
-The operating conditions are those of section 3 with the LO frequencies above. The table below gives
+The pair is specified over the supply, temperature and corners of section 3. The table below gives
+the conditions that differ from the single mixer's or that the pair adds.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+| --- | --- | --- | --- | --- |
+| LO frequency at the pins, twice the quads' LO | 5.000 | 5.000 | 5.167 | GHz |
+| LO amplitude on each 50 ohm source | 150 | 300 | 600 | mV |
+| LO amplitude imbalance between the sources | | | 1 | dB |
+| LO phase imbalance between the sources | | | 5 | degrees |
+| RF frequency | 2.400 | 2.400 | 2.4835 | GHz |
+| IF frequency, RF below the LO | | 100 | | MHz |
+| IF load per side, each channel | | 300 | | fF |
+| Reference current iref | | 20 | | uA |
+
+### 14.4 Electrical characteristics
+
+The table below gives
 the figures from `signoff run signoff/mixer_iq.toml` in the CI run of this version, which ended
 SIGNOFF PASS, with switch_quad and lo_driver extracted and the other blocks from their schematics,
 without mismatch. The power at ss and ff comes from the matched runs of `make iq-mismatch` on the
@@ -416,7 +440,7 @@ tt only. With 600 mV on one source and 1 dB less and 5 degrees of lag on the oth
 rejection at ss is 37.7 dB at 5.0 GHz and 39.7 dB at 5.167 GHz (`signoff sim signoff/mixer_iq.toml iq
 --corner ss --at lo_amp=0.6 --at lo_weak=1,-1`, outside CI).
 
-### 12.4 Mismatch
+### 14.5 Mismatch
 
 The table below gives the spread over 30 fixed-seed mismatch samples at each corner from `make
 iq-mismatch` (doc/iq_mismatch.md), outside CI, and the gain difference of the two amplifiers from the
@@ -438,7 +462,7 @@ the divider's data pairs and of the stages behind it (design note "I/Q phase und
 sigma stays above the 0.8 degree that the quadrature plan targets, so the worst sample is 2.8 to
 3.6 dB over the 30 dB row and under the 35 dB target.
 
-### 12.5 Wake-up and power-down
+### 14.6 Wake-up and power-down
 
 With en low and iref off the divider's clock gates are held at vss by 80 um switches, the chains park
 with their drivers' PMOS off, and both quads' gates and lod are held at vss. The table below gives the
@@ -457,7 +481,7 @@ With 150 mV of LO at ss the wake-up is 102.5 ns (`signoff sim signoff/mixer_iq.t
 ss --at lo_amp=0.15`, outside CI), because the 34 uA of clock bias charges the clock nodes and the
 tail's gate.
 
-### 12.6 Bench conditions
+### 14.7 Bench conditions
 
 The benches of the pair are listed below. The I/Q records are read by a least-squares fit at the known
 tone frequencies beside a quadratic drift (pumice_quad/iq.py), because the IF outputs carry a DC offset
