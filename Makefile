@@ -144,7 +144,9 @@ iq-mismatch: netlists
 # ----------------------------------------------------------------------
 # Compression and two-tone sweeps of the mixer and of both channels of the
 # pair at tt, ss and ff, outside CI. The record in doc/ is written even
-# when a run fails.
+# when a run fails. signoff sim exits 1 whenever gain_compression misses
+# at a swept level, so its status only goes to the log, and the record
+# fails the target for every run that gave no figures.
 LINEARITY_OUT   ?= build/linearity
 COMPRESSION_DBM := -20,-18,-16,-14,-12,-10,-8,-6,-4
 TWO_TONE_DBM    := -35,-30,-25,-20
@@ -154,11 +156,12 @@ LINEARITY_STEPS := \
 	"linearity/linearity_iq.toml iq_compression --at rf_dbm=$(COMPRESSION_DBM) --out $(LINEARITY_OUT)/iq_compression" \
 	"linearity/linearity_iq.toml iq_two_tone --at rf_dbm=$(TWO_TONE_DBM) --out $(LINEARITY_OUT)/iq_two_tone"
 
-linearity: gds
+linearity: netlists
 	@mkdir -p $(LINEARITY_OUT); rm -f $(LINEARITY_OUT).log; status=0; \
 	for step in $(LINEARITY_STEPS); do \
 	    echo "== signoff sim $$step --corner tt,ss,ff --samples 0 -j 3" >> $(LINEARITY_OUT).log; \
-	    signoff sim $$step --corner tt,ss,ff --samples 0 -j 3 >> $(LINEARITY_OUT).log 2>&1 || status=1; \
+	    signoff sim $$step --corner tt,ss,ff --samples 0 -j 3 >> $(LINEARITY_OUT).log 2>&1 \
+	        || echo "== signoff sim exited with $$?" >> $(LINEARITY_OUT).log; \
 	done; \
 	$(PYTHON) -m pumice_quad.linearity record $(LINEARITY_OUT) doc/linearity.md \
 	    "$(COMPRESSION_DBM)" "$(TWO_TONE_DBM)" "make linearity" || status=1; \

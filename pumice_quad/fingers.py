@@ -13,8 +13,9 @@ This joins the fingers that share nets, model, length and finger width
 into the schematic's instances of that kind, each with its own finger
 count, and sums their junction areas and perimeters by net. Fingers that
 no schematic device owns (dummies with every terminal on one net, or
-shorted) are joined per kind into one device. Every other line of the
-extracted netlist, the wiring capacitances among them, is kept as it is.
+shorted) are joined per kind into one device, and those with all four
+terminals on one net are left out, as LVS leaves them. Every other line of
+the extracted netlist, the wiring capacitances among them, is kept as it is.
 A finger count that does not add up to the schematic's is refused.
 """
 import re
@@ -158,8 +159,11 @@ def gather(schematic_text, extracted_text, cell):
             devices.append(device_line(owner.name, owner, owner.fingers, owner.fingers / needed,
                                        drain, source, extra))
 
-    for number, (kind, fingers) in enumerate(sorted(found.items())):
+    number = 0
+    for kind, fingers in sorted(found.items()):
         first = fingers[0]
+        if len({first.drain, first.gate, first.source, first.bulk}) == 1:
+            continue
         if len({first.drain, first.gate, first.source}) > 1 and first.drain != first.source:
             raise FingerError(f"{first.name} ({first.drain} {first.gate} {first.source}) "
                               f"belongs to no schematic device")
@@ -168,6 +172,7 @@ def gather(schematic_text, extracted_text, cell):
         drain, source = side_areas(fingers, first.drain)
         devices.append(device_line(dummy.name, dummy, len(fingers), 1.0, drain, source,
                                    extra_of(fingers)))
+        number += 1
 
     return [extracted[0]] + devices + kept + [extracted[-1]]
 

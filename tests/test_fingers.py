@@ -28,8 +28,9 @@ def good_fingers():
             f"X2 d g s vss {FINGER} ad=0.5p pd=2u as=0.25p ps=1u",
             f"X3 s g d vss {FINGER} ad=0.25p pd=1u as=0.5p ps=2u",
             "X4 d vss vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.3p pd=2u as=0.3p ps=2u pre_layout=0",
-            "X5 vss vss vss vss sg13_lv_nmos w=2u l=0.13u ad=0.1p pd=1u as=0 ps=0",
-            "X6 vss vss vss vss sg13_lv_nmos w=2u l=0.13u ad=0.1p pd=1u as=0 ps=0",
+            "X5 d d d vss sg13_lv_nmos w=2u l=0.13u ad=0.1p pd=1u as=0 ps=0",
+            "X6 d d d vss sg13_lv_nmos w=2u l=0.13u ad=0.1p pd=1u as=0 ps=0",
+            "X8 vss vss vss vss sg13_lv_nmos w=2u l=0.13u ad=0.1p pd=1u as=0 ps=0",
             "X7 s vss vss rppd l=5u w=1u b=0",
             "Cw0 d g 1.5e-15"]
 
@@ -41,6 +42,7 @@ def devices(lines):
 def test_fingers_join_into_the_schematic_instances():
     lines = fingers.gather(SCHEMATIC, extracted(good_fingers()), "cell")
     joined = devices(lines)
+    # the dummies on d keep their junction to the bulk, those wholly on vss go
     assert set(joined) == {"xunit_1", "xunit_2", "xload", "xdummy_0"}
     unit = fingers.parse_device(joined["xunit_1"])
     assert (unit.drain, unit.gate, unit.source, unit.width, unit.fingers) == ("d", "g", "s", 4e-6, 2)

@@ -297,30 +297,77 @@ tt at 85 C (model 7.87 dB, transistors 7.84 dB) and tt with 150 mV of LO (8.24 d
 
 ## 12. Layout and area
 
-switch_quad and lo_driver are drawn by layout/draw_cells.py from the kit's PCells (`make gds`). The
-quad has two rows of 16 units of 5 um by 0.13 um with a dummy at each end, mirrored about the gate
-channel, inside a ptap guard ring. Each switch has four units in each row at places symmetric about
-the middle, so the four switches share one centroid, and the order of the units and of the Metal2
-tracks cancels the differential RF and LO coupled into the IF nodes. The driver draws every device as
-two equal halves, placed p n n p in each row.
+switch_quad, lo_driver, if_amp and if_reference are drawn from the kit's PCells by one script a cell
+in layout/, with a few shared helpers in layout/sheet.py (`make gds`). The quad has two rows of 16
+units of 5 um by 0.13 um with a dummy at each end, mirrored about the gate channel, inside a ptap
+guard ring. Each switch has four units in each row at places symmetric about the middle, so the four
+switches share one centroid, and the order of the units and of the Metal2 tracks cancels the
+differential RF and LO coupled into the IF nodes. The driver draws every device as two equal halves,
+placed p n n p in each row.
 
-The table below gives the runs of the two cells' own configurations on this version (`signoff run`,
-extracted netlists, no mismatch). Both ended SIGNOFF PASS.
+The IF amplifier interleaves the 16 fingers of each half of its pair in common centroid between
+dummies. Its fourteen tail instances form one array of 140 fingers with dummies, beside the loads and
+the degeneration resistors, which stand side by side between dummies of their own size, and the two
+bleed sources interleave in one PMOS row. The filter and neutralization MIMs are mirrored about the
+differential axis, and if_p and if_n run as mirrored routes of equal length. Each half is strapped on
+its own side only, because straps shared across the pair coupled the inputs and the outputs by 14 to
+18 fF and cost 0.48 dB at ss (design note "IF amplifier layout: coupling between the halves"). The
+reference places its PMOS diode, mirror, tail feed and bias feeds in one 34-finger row whose drain
+order reads the same both ways, and its four 2.5 um units and four K units in one row in common
+centroid between 10 um dummies. The tail diode is one 18-finger device with a dummy finger at each
+end. The header, the boost copy, the start-up and the power-down devices stand in rows of their own.
 
-| Cell | DRC | LVS | Wiring | Row | Limit | tt | ss | ff |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| switch_quad | no violation | 32 devices and 7 ports match | 152.3 fF | quad gain, ideal drive | at least -4.5 dB | -3.35 dB | -3.31 dB | -3.41 dB |
-| lo_driver | no violation | 6 devices and 8 ports match | 33.0 fF | slowest lod edge | at most 80 ps | 58.6 ps | 77.5 ps | 47.0 ps |
+Magic returns each finger of a multi-finger device as a device of its own, 140 for the amplifier's
+tail alone. `make netlists` joins the fingers that share nets, model, length and finger width into
+the schematic's instances (pumice_quad/fingers.py), keeping their junction areas, the extractor's
+pre_layout=0 and every wiring capacitance, and refuses a finger count that does not add up. The mixer
+and pair configurations simulate these netlists, so the kit draws mismatch once per schematic
+instance (the four units and four K units of the multiplier, each half of the pair, each tail
+instance) as in the schematic. Simulated finger by finger, the mixer bench took 49 percent more CPU
+time with the reference alone extracted, against 3 percent with its fingers joined.
 
-`make rules` measures two of the kit's rules with the project's own script: the farthest N+ Activ
-from a substrate tie is 6.0 um in switch_quad and 4.6 um in lo_driver (LU.b, at most 20 um), and the
-smallest Metal2 space beside a line wider than 0.39 um is 0.30 um and 0.40 um (at least 0.24 um). No
-line is wide enough for M1.f, Mn.f or TM2.bR (SG13G2 Layout Rules, Sections 5.16, 5.17, 5.25 and
-7.2.2). Antenna and density rules and wire resistance are not checked.
+CELL_TABLE
 
 ![switch_quad layout](switch_quad_layout.png)
 
 ![lo_driver layout](lo_driver_layout.png)
+
+![if_amp layout](if_amp_layout.png)
+
+![if_reference layout](if_reference_layout.png)
+
+The area is estimated by `make area` (pumice_quad/area.py). A drawn cell counts with its bounding
+box. Every other cell counts the footprint of its MIMs (each plate with its 0.6 um enclosure) and the
+footprint of its MOS fingers and poly resistors spread by the largest ratio of box to device
+footprint among the drawn cells, which the reference sets at 7.6. The totals sum the cells of each
+top cell and leave out the routing between the cells and any pads. The table below gives each leaf
+cell and the devices that a parent places beside its cells.
+
+| Cell | Drawn box (um) | Area (um2) | MIM footprint (um2) | Device footprint (um2) |
+| --- | --- | ---: | ---: | ---: |
+| if_amp | 59.3 x 111.7 | 6628 | 1819 | 636 |
+| if_reference | 46.3 x 93.1 | 4314 | 0 | 573 |
+| lo_driver | 11.9 x 24.7 | 295 | 0 | 62 |
+| switch_quad | 38.8 x 18.3 | 709 | 0 | 210 |
+| lo_buffer_iq | estimated, beside its cells | 1033 | 899 | 18 |
+| lo_divider | estimated | 4402 | 0 | 582 |
+| lo_phase | estimated | 2065 | 635 | 189 |
+| lo_phase_iq | estimated | 984 | 344 | 85 |
+| mixer_core | estimated, beside its cells | 11207 | 10773 | 57 |
+| power_down | estimated | 999 | 331 | 88 |
+| power_down_iq | estimated, beside its cells | 953 | 0 | 126 |
+| replica_bias | estimated | 865 | 380 | 64 |
+
+Device footprints of the cells not drawn are spread by 7.56.
+
+| Top cell | Sum of its cells (um2) | (mm2) |
+| --- | ---: | ---: |
+| rx_mixer | 29148 | 0.029 |
+| rx_mixer_iq | 54178 | 0.054 |
+
+The two input MIMs Crf, 69.3 um on a side, take 9,940 um2 of the 11,900 um2 of a mixer core with its
+quad, so a third of the single mixer is Crf. The pair adds a second quad, amplifier and Crf, the
+divider and four phase chains, and comes to 0.054 mm2 before routing.
 
 ## 13. Bench conditions
 
