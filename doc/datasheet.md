@@ -96,10 +96,44 @@ as given in the second table.
 
 ## 4. Electrical characteristics
 
-The figures of sections 4 to 9 come from runs of the version before the IF reference was split out of
-the amplifier and its tail and loads were resized for the I/Q pair. This version's `signoff run
-signoff/mixer.toml` (extracted) moves the gain by +0.07, -0.10 and +0.01 dB at tt, ss and ff and
-gives the figures of the README, section 2. The earlier runs were:
+### 4.1 This version
+
+The table below gives this version's rows from `signoff run signoff/mixer.toml`, which ended SIGNOFF
+PASS in both runs named. Each cell gives first the CI run of commit 75c3782, with the IF amplifier
+and its reference simulated from their schematics, then the CI run of commit 3dc6fbf, with both drawn
+and extracted. switch_quad and lo_driver are extracted in both runs, and replica_bias and power_down
+are schematic. Figures under mismatch are the worst of 30 fixed-seed samples.
+
+| Parameter | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Conversion gain | at least 4 dB | 8.31 / 8.44 dB | 7.42 / 7.45 dB | 8.33 / 8.54 dB |
+| Gain, 150 mV on each LO source | at least 4 dB | 8.32 / 8.45 dB | 7.45 / 7.46 dB | 8.33 / 8.54 dB |
+| Gain, 600 mV on each LO source | at least 4 dB | 8.31 / 8.44 dB | 7.42 / 7.45 dB | 8.33 / 8.55 dB |
+| Gain after a 1 us supply ramp | at least 4 dB | 8.31 / 8.44 dB | 7.39 / 7.41 dB | 8.37 / 8.59 dB |
+| Conversion gain, worst of 30 | at least 4 dB | 7.90 / 8.03 dB | 6.62 / 6.64 dB | 8.05 / 7.93 dB |
+| LO-to-IF isolation, worst of 30 | at least 30 dB at tt, 36 dB at ss and ff | 65.8 / 67.1 dB | 69.8 / 70.9 dB | 63.0 / 64.4 dB |
+| RF-to-IF isolation, worst of 30 | at least 30 dB at tt, 36 dB at ss and ff | 43.9 / 45.8 dB | 44.0 / 45.7 dB | 44.7 / 46.6 dB |
+| Quad gain in the mixer, model | at least -4.5 dB | -3.28 / -3.18 dB | -3.23 / -3.14 dB | -3.31 / -3.22 dB |
+| Wake-up to within 1 dB of settled gain | at most 300 ns | 42.5 / 42.5 ns | 65.0 / 65.0 ns | 30 / 30 ns |
+| Active power | at most 10 mW at tt | 4.74 / 4.74 mW | | |
+| Power-down current | at most 5 uA at ff | | | 0.73 / 0.73 uA |
+| Tail current after a forced dead start | at least 400 uA | 817 / 817 uA | 475 / 475 uA | 1271 / 1271 uA |
+| Restart time of the IF reference | at most 250 ns | 99.8 / 101.0 ns | 140.8 / 143.2 ns | 60.3 / 60.6 ns |
+| Gate peak, power-down to wake | at most 1.32 V | 1.076 / 1.076 V | 1.104 / 1.104 V | 1.027 / 1.027 V |
+| Model against transistors, gain | within 1 dB | 0.022 / 0.031 dB | 0.016 / 0.035 dB | 0.053 / 0.061 dB |
+| Noise figure, DSB, model estimate | at most 12 dB (stretch) | 11.52 / 11.60 dB | 11.14 / 11.23 dB | 12.37 / 12.43 dB |
+| Self-bias loop phase margin | at least 45 deg | 88.3 deg | 84.9 deg | 88.7 deg |
+
+Only the isolations move by more than 0.5 dB, up by 1.1 to 1.9 dB, because the drawn amplifier's
+output wiring lowers its output pole against the RF and LO at 2.4 GHz, and the Cif routes add
+capacitance at the quad drains, which also lifts the quad's gain by 0.1 dB (design note "Rows on the
+extracted IF amplifier and reference"). Every other row moves by less than 0.25 dB or 10 percent.
+
+### 4.2 Earlier versions
+
+The figures that follow in this section and in sections 5 to 8 come from runs of the version before
+the IF reference was split out of the amplifier and its tail and loads were resized for the I/Q
+pair. The earlier runs were:
 
 - extracted: `signoff run signoff/mixer.toml`, with switch_quad and lo_driver simulated from their
   layouts extracted by Magic (capacitance only) and the other blocks from their schematics. It ended
@@ -274,11 +308,48 @@ high-pass act, to 11.6 dB at 100 MHz and 10.6 dB at 300 MHz (doc/sweeps.md, sect
 
 ## 9. Linearity
 
-LINEARITY
+The mixer is linear up to the IF amplifier's input pair, which compresses first. The figures below
+come from `make linearity` (doc/linearity.md), outside CI, with switch_quad, lo_driver, if_amp and
+if_reference extracted and no mismatch, at 300 mV of LO. Every level is the available power into the
+100 ohm differential source (two antiphase 50 ohm sources of amplitude A give (2A)^2 / 800 ohm, so
+the benches' 2.5 mV is -45 dBm). The compression bench reads the gain at -45 dBm and at the level of
+the run in one ngspice run. The two-tone bench puts two equal tones at 2.40 and 2.41 GHz, reads the
+IF tones and the third-order products at 80 and 110 MHz over a coherent 100 ns record after 140 ns of
+settling, and takes the IIP3 per tone from a level where the products rise at 3 dB per dB within
+0.5 dB per dB.
+
+| Channel | P1dB tt | IIP3 tt | P1dB ss | IIP3 ss | P1dB ff | IIP3 ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| rx_mixer | -11.0 dBm | -1.3 dBm | -13.9 dBm | -4.7 dBm | -13.2 dBm | -2.8 dBm |
+| rx_mixer_iq, I | -8.5 dBm | 1.5 dBm | -11.1 dBm | -1.9 dBm | -10.4 dBm | 0.0 dBm |
+| rx_mixer_iq, Q | -8.5 dBm | 1.6 dBm | -11.1 dBm | -1.9 dBm | -10.5 dBm | 0.0 dBm |
+
+At -10 dBm the single mixer's gain drops by 1.25, 2.22 and 2.01 dB at tt, ss and ff, of which the
+quad and the coupling capacitors take less than 0.1 dB. The amplifier's inputs then swing by 125 mV
+on each side, and one side of the pair nearly cuts off at each peak. The row gain_compression of
+signoff/mixer_linearity.toml, run in CI, asks for at most 1 dB there and is missed at every corner
+(design note "Gain compression of the single mixer", with three attempts). The pair compresses about
+2.5 dB later because its two quads load the same RF pins, so less RF reaches each amplifier.
 
 ## 10. RF input impedance
 
-IMPEDANCE
+The table below gives the differential impedance at the RF pins at 2.4 GHz, from the CI run of commit
+3dc6fbf with switch_quad, lo_driver, if_amp and if_reference extracted. The transistor figure is the
+2.4 GHz tone of the pin voltage over that of the source current in the mixer bench. The model figure
+is the same ratio in the conversion-matrix solution of the model bench at that corner, which holds
+Crf, the ring, the pumped quad and the amplifier's input over nine LO sidebands.
+
+| Corner | Transistors | Model | Equivalent |
+| --- | --- | --- | --- |
+| tt | 130 - j270 ohm | 131 - j273 ohm | 130 ohm in series with 0.25 pF |
+| ss | 137 - j256 ohm | 136 - j266 ohm | 137 ohm in series with 0.26 pF |
+| ff | 130 - j276 ohm | 132 - j278 ohm | 130 ohm in series with 0.24 pF |
+
+The pins look capacitive, because the switches carry the capacitance at the quad drains (Cif with the
+amplifier's input behind it) over to the RF side, while Crf of 7.2 pF per side adds only about 18 ohm
+of reactance. The real part is the power that the quad converts into the IF and the other sidebands
+and loses in its switches. An LNA that drives the mixer sees about 300 ohm of magnitude and needs no
+power match to it for a voltage drive. The model and the transistors agree within 4 percent.
 
 ## 11. Sweeps
 
@@ -326,7 +397,31 @@ instance (the four units and four K units of the multiplier, each half of the pa
 instance) as in the schematic. Simulated finger by finger, the mixer bench took 49 percent more CPU
 time with the reference alone extracted, against 3 percent with its fingers joined.
 
-CELL_TABLE
+The table below gives the runs of the four cells' own configurations in the CI run of commit 3dc6fbf
+(`signoff run`, Magic's extracted netlists, no mismatch). All four ended SIGNOFF PASS. The amplifier
+and reference rows give the schematic figure after the slash. Each configuration also holds one
+planted layout fault, which its LVS catches.
+
+| Cell | Box | DRC | LVS | Wiring | Row | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| switch_quad | 38.8 x 18.3 um | no violation | 32 devices and 7 ports match | 152.3 fF | quad gain, ideal drive | at least -4.5 dB | -3.35 dB | -3.31 dB | -3.41 dB |
+| lo_driver | 11.9 x 24.7 um | no violation | 6 devices and 8 ports match | 33.0 fF | slowest lod edge | at most 80 ps | 58.6 ps | 77.5 ps | 47.0 ps |
+| if_amp | 59.3 x 111.7 um | no violation | 34 devices and 12 ports match | 322.5 fF | gain at 100 MHz into 300 fF per side | at least 10 dB | 11.31 / 11.60 dB | 10.31 / 10.64 dB | 11.46 / 11.70 dB |
+| if_reference | 46.3 x 93.1 um | no violation | 32 devices and 10 ports match | 318.8 fF | amplifier tail current | 400 uA to 1400 uA | 826 / 826 uA | 481 / 481 uA | 1278 / 1278 uA |
+
+The drawn amplifier gives 0.24 to 0.33 dB less gain alone than its schematic, most of it from the
+coupling that remains across its inputs and across its outputs. In the whole mixer that loss is
+outweighed by the capacitance that its Cif routes add at the quad drains (section 4). The
+planted faults are the quad's m3 drain on the wrong IF node, the amplifier's p-side neutralization
+MIM on if_n, and one K unit of the reference with its source on vss.
+
+`make rules` measures two of the kit's rules with the project's own script. The farthest N+ Activ
+from a substrate tie is 6.0, 4.6, 4.8 and 7.8 um in switch_quad, lo_driver, if_amp and if_reference
+(LU.b, at most 20 um). The smallest Metal2 to Metal5 space beside a line wider than 0.39 um is
+0.30 um or more (at least 0.24 um), and the amplifier's one Metal5 line wider than 10 um keeps
+1.2 um (M5.f, at least 0.6 um). No line is wide enough for M1.f or TM2.bR (SG13G2 Layout Rules,
+Sections 5.16, 5.17, 5.25 and 7.2.2). Antenna and density rules, TopMetal1 spacing and wire
+resistance are not checked.
 
 ![switch_quad layout](switch_quad_layout.png)
 
@@ -460,23 +555,25 @@ the conditions that differ from the single mixer's or that the pair adds.
 
 ### 14.4 Electrical characteristics
 
-The table below gives
-the figures from `signoff run signoff/mixer_iq.toml` in the CI run of this version, which ended
-SIGNOFF PASS, with switch_quad and lo_driver extracted and the other blocks from their schematics,
-without mismatch. The power at ss and ff comes from the matched runs of `make iq-mismatch` on the
-same circuit, because the power rows run at tt only.
+The table below gives the figures from `signoff run signoff/mixer_iq.toml` in the CI run of commit
+3dc6fbf, which ended SIGNOFF PASS, with switch_quad, lo_driver, if_amp and if_reference extracted and
+the other blocks from their schematics, without mismatch. Where a cell holds two figures, the first
+comes from the CI run of commit 75c3782 with the amplifiers and reference from their schematics. The
+power at ss and ff comes from the matched runs of `make iq-mismatch` on the schematic amplifiers,
+because the power rows run at tt only.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Gain, I / Q channel | at least 4 dB | 7.49 / 7.49 dB | 5.95 / 5.96 dB | 7.69 / 7.69 dB |
-| Lower channel gain at the band edge | at least 4 dB | 7.49 dB | 5.68 dB | 7.68 dB |
-| Lower channel gain, 150 / 600 mV of LO | at least 4 dB | 7.49 / 7.49 dB | 5.60 / 6.08 dB | 7.69 / 7.69 dB |
-| Lower channel gain at 1.08 V, 150 mV of LO at 5.167 GHz | at least 4 dB | | | 6.64 dB |
-| Image rejection | at least 40 dB | 75.0 dB | 58.9 dB | 73.9 dB |
-| Image rejection, 1 dB less and 5 degrees late on lo_p / lo_n | at least 30 dB | 58.0 / 43.8 dB | 46.2 / 40.3 dB | 67.1 / 50.9 dB |
-| LO-to-IF / RF-to-IF isolation, lower channel | | 109.6 / 74.3 dB | 99.1 / 58.4 dB | 104.3 / 82.9 dB |
+| Gain, I / Q channel, extracted | at least 4 dB | 7.54 / 7.54 dB | 5.90 / 5.91 dB | 7.84 / 7.84 dB |
+| Lower channel gain | at least 4 dB | 7.49 / 7.54 dB | 5.95 / 5.90 dB | 7.69 / 7.84 dB |
+| Lower channel gain at the band edge | at least 4 dB | 7.49 / 7.53 dB | 5.68 / 5.64 dB | 7.68 / 7.83 dB |
+| Lower channel gain, 150 / 600 mV of LO, extracted | at least 4 dB | 7.54 / 7.54 dB | 5.55 / 6.04 dB | 7.84 / 7.84 dB |
+| Lower channel gain at 1.08 V, 150 mV of LO at 5.167 GHz | at least 4 dB | | | 6.64 / 6.75 dB |
+| Image rejection | at least 40 dB | 75.0 / 74.7 dB | 58.9 / 58.9 dB | 73.9 / 74.1 dB |
+| Image rejection, 1 dB less and 5 degrees late on lo_p / lo_n, extracted | at least 30 dB | 58.1 / 43.7 dB | 46.3 / 40.3 dB | 67.0 / 50.9 dB |
+| LO-to-IF / RF-to-IF isolation, lower channel, extracted | | 110.9 / 75.6 dB | 100.3 / 58.3 dB | 105.8 / 84.0 dB |
 | Gate LO amplitude | | 538 mV | 226 mV | 595 mV |
-| Supply power, 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.86 / 7.95 / 8.01 mW | 3.71 / 4.02 / 4.20 mW | 11.58 / 11.61 / 11.66 mW |
+| Supply power, 150 / 300 / 600 mV of LO | at most 10 mW at tt | 7.86 / 7.94 / 8.01 mW | 3.71 / 4.02 / 4.20 mW | 11.58 / 11.61 / 11.66 mW |
 | Stage1 self-bias phase margin | at least 45 deg | 82 deg | 99 deg | 76 deg |
 
 Every figure of the table assumes LO sources in antiphase with equal amplitudes, except the row with
@@ -490,19 +587,20 @@ rejection at ss is 37.7 dB at 5.0 GHz and 39.7 dB at 5.167 GHz (`signoff sim sig
 ### 14.5 Mismatch
 
 The table below gives the spread over 30 fixed-seed mismatch samples at each corner from `make
-iq-mismatch` (doc/iq_mismatch.md), outside CI, and the gain difference of the two amplifiers from the
-if_pair bench of the CI run. In CI the image rejection row runs the same 30 samples at tt only,
-because the runs at ss and ff would take CI past 200 CPU minutes.
+iq-mismatch` (doc/iq_mismatch.md), outside CI, on the schematic amplifiers and reference, which has
+not been rerun on the extracted ones. The gain difference of the two amplifiers comes from the if_pair
+bench of the CI runs (schematic, then extracted), and the image rejection row runs the same 30 samples
+at tt in CI, because the runs at ss and ff would take CI past 200 CPU minutes.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Image rejection, worst of 30 | at least 30 dB | 32.9 dB | 33.6 dB | 32.8 dB |
+| Image rejection, worst of 30 | at least 30 dB | 32.9 dB (32.7 dB extracted) | 33.6 dB | 32.8 dB |
 | Phase error, sigma | | 1.04 deg | 1.06 deg | 1.11 deg |
 | Gain imbalance, sigma | | 0.039 dB | 0.099 dB | 0.035 dB |
 | Lower channel gain, worst of 30 | at least 4 dB | 7.22 dB | 5.20 dB | 7.37 dB |
 | LO-to-IF isolation, worst of 30 | at least 36 dB | 72.4 dB | 75.9 dB | 66.8 dB |
 | RF-to-IF isolation, worst of 30 | at least 36 dB | 38.3 dB | 41.1 dB | 39.9 dB |
-| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 dB | 0.221 dB | 0.046 dB |
+| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 / 0.114 dB | 0.221 / 0.231 dB | 0.046 / 0.070 dB |
 
 The image rejection at the worst sample is set by the I/Q phase, which spreads with the mismatch of
 the divider's data pairs and of the stages behind it (design note "I/Q phase under mismatch"). Its
@@ -513,16 +611,17 @@ sigma stays above the 0.8 degree that the quadrature plan targets, so the worst 
 
 With en low and iref off the divider's clock gates are held at vss by 80 um switches, the chains park
 with their drivers' PMOS off, and both quads' gates and lod are held at vss. The table below gives the
-wake, power-down and start-up figures of the CI run.
+wake, power-down and start-up figures of the CI runs of commits 75c3782 (schematic amplifiers and
+reference, first figure) and 3dc6fbf (extracted, second figure).
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Wake-up of both channels to 1 dB of settled gain | at most 300 ns | 50 ns | 92.5 ns | 40 ns |
-| Power-down current, 600 mV of LO running | at most 5 uA | | | 1.62 uA |
+| Wake-up of both channels to 1 dB of settled gain | at most 300 ns | 50 / 62.5 ns | 92.5 / 105 ns | 40 / 47.5 ns |
+| Power-down current, 600 mV of LO running | at most 5 uA | | | 1.62 / 1.62 uA |
 | Divider gate-to-drain or gate-to-source in power-down | at most 1.32 V | | | 1.19 V |
-| Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.48 dB | 5.82 dB | 7.76 dB |
-| Quad gate peak through that run | at most 1.32 V | 1.10 V | 1.05 V | 1.10 V |
-| Reference and clock bias error 100 ns after a 1 us ramp | at most 10 percent | 0.8 % | 2.1 % | 0.3 % |
+| Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.48 / 7.47 dB | 5.82 / 5.56 dB | 7.76 / 8.03 dB |
+| Quad gate peak through that run | at most 1.32 V | 1.10 / 1.10 V | 1.05 / 1.00 V | 1.10 / 1.10 V |
+| Reference and clock bias error 100 ns after a 1 us ramp | at most 10 percent | 0.82 / 0.85 % | 2.10 / 2.65 % | 0.30 / 0.31 % |
 
 With 150 mV of LO at ss the wake-up is 102.5 ns (`signoff sim signoff/mixer_iq.toml iq_wake --corner
 ss --at lo_amp=0.15`, outside CI), because the 34 uA of clock bias charges the clock nodes and the
