@@ -473,7 +473,7 @@ each block sees its next stage as its load. Tones are read by a coherent single-
 
 | Bench | Stimulus | Run and reading | Figures |
 | --- | --- | --- | --- |
-| mixer | en high, iref 20 uA, RF 2.5 mV on each antiphase 50 ohm source at 2.4 GHz, LO 300 mV (or the row's lo_amp) on each at 2.5 GHz, 300 fF on each IF output | 70 ns transient, 50 ns to settle, two 10 ns frames | cg_db, lo_if_db, rf_if_db, power_mw, gate_peak_v |
+| mixer | en high, iref 20 uA, RF 2.5 mV on each antiphase 50 ohm source at 2.4 GHz, LO 300 mV (or the row's lo_amp) on each at 2.5 GHz, 300 fF on each IF output | 70 ns transient, 50 ns to settle, two 10 ns frames, with the RF source currents | cg_db, lo_if_db, rf_if_db, power_mw, gate_peak_v, zin_re_ohm, zin_im_ohm |
 | wake | as mixer, en and iref rising at 10 ns from power-down | 250 ns transient, gain per 10 ns frame every 2.5 ns, against a settled run | wake_ns, gate_peak_v |
 | sleep | en low, iref off, LO and RF applied | 40 ns transient, mean supply current over 20 ns to 40 ns | pd_ua |
 | startup | vdd and iref ramped over 1 us with en high, then LO and RF | 1.08 us transient, gain over the last 20 ns | cg_db, gate_peak_v |
@@ -484,6 +484,10 @@ each block sees its next stage as its load. Tones are read by a coherent single-
 | pump | block decks of section 7 | as section 7 | model_quad_db |
 | quad (switch_quad) | mixer_core and replica_bias under a 50 ps trapezoid LO behind 30 ohm, RF as mixer, 0.5 pF and 50 fF as the amplifier | 90 ns transient | quad_db |
 | driver (lo_driver) | the lo_phase taper from 40 ps pulses behind 300 ohm, into Cg and the quad gates | 6 ns transient, 10 to 90 percent edges over the last five periods | lod_edge_ps |
+| amp (if_amp) | the amplifier on the schematic reference, antiphase drive at the ifq pins, 300 fF per side | .ac at 100 MHz | gain_db |
+| tail (if_reference) | the reference released from power-down at 100 ns, its tail_gate into a copy of the amplifier's fourteen tail instances held at 0.23, 0.30 or 0.36 V by supply | transient, current of the holding source | tail_ua |
+| compression (mixer_linearity) | as mixer, RF at -45 dBm and at rf_dbm (-10 dBm in CI) in one ngspice run | two 40 ns transients, one 10 ns IF period after 30 ns | cg_small_db, cg_db, drop_db |
+| two_tone (outside CI) | as mixer, two tones of rf_dbm each at 2.40 and 2.41 GHz | 240 ns transient, 100 ns record after 140 ns | tone and third-order product levels |
 
 The CPU time of one run at tt, single-threaded, is about 56 s for the mixer bench, 210 s for wake,
 53 s for startup, 13 s for sleep, 5 s for restart, 2 s for rest, 1 s for selfbias, 85 s for model and
