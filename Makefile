@@ -38,28 +38,12 @@ rules: gds
 	$(PYTHON) -m pumice_quad.rules $(DRAWN:%=build/gds/%.gds)
 
 # Every configuration runs whole, even after one fails, and the target
-# fails if any did. The short configurations run beside the mixer's, to
-# fill the cores that its last long benches leave idle, and their logs are
-# printed after it. A run that leaves no status has failed.
-LONG_CONFIGS  := signoff/mixer.toml signoff/mixer_iq.toml
-SHORT_CONFIGS := $(filter-out $(LONG_CONFIGS),$(CONFIGS))
-
+# fails if any did.
 signoff: netlists
-	@status=0; rm -rf build/signoff_logs; mkdir -p build/signoff_logs; \
-	for config in $(SHORT_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > build/signoff_logs/$$name.log 2>&1; \
-	      echo $$? > build/signoff_logs/$$name.status ) & \
-	done; \
-	for config in $(LONG_CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
-	done; \
-	wait; \
-	for config in $(SHORT_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    echo "== signoff run $$config"; cat build/signoff_logs/$$name.log; \
-	    [ "$$(cat build/signoff_logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

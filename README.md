@@ -34,7 +34,7 @@ The table below gives the rows of the specification at the corners tt (1.20 V, 2
 -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), from `signoff run signoff/mixer.toml`,
 which ended SIGNOFF PASS. Each cell gives first the run with the IF amplifier and its reference
 from their schematics (CI run of commit 75c3782), then the run with both drawn and extracted (CI run
-of commit 3dc6fbf, `bash .ci/run` on a clean clone). switch_quad and lo_driver are extracted in
+of commit 302a160, `bash .ci/run` on a clean clone). switch_quad and lo_driver are extracted in
 both, replica_bias and power_down are schematic in both, and every extraction is capacitance only.
 Isolation and the gain under mismatch are read at the worst of 30 fixed-seed mismatch samples.
 
@@ -42,9 +42,9 @@ Isolation and the gain under mismatch are read at the worst of 30 fixed-seed mis
 | --- | --- | --- | --- | --- |
 | Conversion gain | at least 4 dB | 8.31 / 8.44 dB | 7.42 / 7.45 dB | 8.33 / 8.54 dB |
 | Gain spread over the corners | at most 3 dB (stretch 2 dB) | 0.91 / 1.10 dB | | |
-| LO-to-IF isolation, worst of 30 | at least 30 dB (36 dB at ss, ff) | 65.8 / 67.1 dB | 69.8 / 70.9 dB | 63.0 / 64.4 dB |
-| RF-to-IF isolation, worst of 30 | at least 30 dB (36 dB at ss, ff) | 43.9 / 45.8 dB | 44.0 / 45.7 dB | 44.7 / 46.6 dB |
-| Gain at the worst of 30 samples | at least 4 dB | 7.90 / 8.03 dB | 6.62 / 6.64 dB | 8.05 / 7.93 dB |
+| LO-to-IF isolation, worst of 30 | at least 30 dB (36 dB at ss, ff) | 65.8 / 67.0 dB | 69.8 / 70.5 dB | 63.0 / 64.4 dB |
+| RF-to-IF isolation, worst of 30 | at least 30 dB (36 dB at ss, ff) | 43.9 / 45.7 dB | 44.0 / 45.7 dB | 44.7 / 46.6 dB |
+| Gain at the worst of 30 samples | at least 4 dB | 7.90 / 8.02 dB | 6.62 / 6.61 dB | 8.05 / 7.90 dB |
 | Wake-up to within 1 dB of settled gain | at most 300 ns | 42.5 / 42.5 ns | 65.0 / 65.0 ns | 30 / 30 ns |
 | Active power | at most 10 mW | 4.74 / 4.74 mW | | |
 | Power-down current | at most 5 uA | | | 0.73 / 0.73 uA |
@@ -53,7 +53,7 @@ Isolation and the gain under mismatch are read at the worst of 30 fixed-seed mis
 | Noise figure, DSB, model estimate from .noise | at most 12 dB (stretch) | 11.52 / 11.60 dB | 11.14 / 11.23 dB | 12.37 / 12.43 dB |
 
 Every binding row and every row of the project's own is met on the extracted cells. Only the
-isolations move by more than 0.5 dB, up by 1.1 to 1.9 dB, because the drawn amplifier's output
+isolations move by more than 0.5 dB, up by 0.7 to 1.9 dB, because the drawn amplifier's output
 wiring lowers its output pole at 2.4 GHz (design note "Rows on the extracted IF amplifier and
 reference"). The noise-figure stretch target is missed at ff by 0.43 dB, where the IF amplifier
 makes 87 percent of the output noise (design note "Noise figure at the fast corner"); a stretch row
@@ -111,7 +111,7 @@ the I output by 90 degrees for an RF below the LO.
 The table below gives the pair at tt, ss and ff from `signoff run signoff/mixer_iq.toml`, which ended
 SIGNOFF PASS. Where a cell holds two figures, the first is the CI run with the IF amplifiers and
 their reference from their schematics (commit 75c3782) and the second the CI run with both drawn and
-extracted (commit 3dc6fbf). switch_quad and lo_driver are extracted in both, and the divider, the
+extracted (commit 302a160). switch_quad and lo_driver are extracted in both, and the divider, the
 phase chains, replica_bias and power_down are schematic. The 30-sample figures at ss and ff and the
 power at ss and ff come from `make iq-mismatch` (doc/iq_mismatch.md) on the schematic amplifiers,
 because that target has not been run on the extracted ones. The image rejection is that of ideal
@@ -127,9 +127,9 @@ each channel and the targets of the pair's plans.
 | Lower channel gain at 1.08 V, 150 mV of LO at 5.167 GHz | at least 4 dB | | | 6.64 / 6.75 dB |
 | Image rejection, matched | at least 40 dB | 75.0 / 74.7 dB | 58.9 / 58.9 dB | 73.9 / 74.1 dB |
 | Image rejection, one LO source 1 dB weaker and 5 degrees late, worse source | at least 30 dB | 43.8 / 43.7 dB | 40.3 / 40.3 dB | 50.9 / 50.9 dB |
-| Image rejection, worst of 30 (CI at tt) | at least 30 dB | 32.9 / 32.7 dB | 33.6 dB | 32.8 dB |
+| Image rejection, worst of 30 (CI at tt) | at least 30 dB | 32.9 / 31.8 dB | 33.6 dB | 32.8 dB |
 | Phase error / gain imbalance sigma over 30 samples, schematic amplifiers | target 0.8 deg | 1.04 deg / 0.039 dB | 1.06 deg / 0.099 dB | 1.11 deg / 0.035 dB |
-| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 / 0.114 dB | 0.221 / 0.231 dB | 0.046 / 0.070 dB |
+| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 / 0.109 dB | 0.221 / 0.208 dB | 0.046 / 0.083 dB |
 | LO-to-IF / RF-to-IF isolation, worst of 30, lower channel, schematic amplifiers | at least 30 dB (36 dB margin) | 72.4 / 38.3 dB | 75.9 / 41.1 dB | 66.8 / 39.9 dB |
 | Wake-up of both channels | at most 300 ns | 50 / 62.5 ns | 92.5 / 105 ns | 40 / 47.5 ns |
 | Supply power at 150 / 300 / 600 mV of LO, extracted at tt | at most 10 mW at tt | 7.86 / 7.94 / 8.01 mW | 3.71 / 4.02 / 4.20 mW | 11.58 / 11.61 / 11.66 mW |
@@ -197,12 +197,23 @@ signoff/pending. It is the test command of CI.
 | `make area` | the drawn boxes and the area estimate of both top cells |
 | `make linearity` | compression and two-tone sweeps of the mixer and both channels of the pair, outside CI, into doc/linearity.md |
 
-CI_TIME
+The CI run of commit 302a160 on a clean clone with an empty HOME (`bash .ci/run`, nothing else
+running) took 1810 s of wall time on 8 cores and 11753 CPU seconds (195.9 CPU minutes, user 11688 s
+plus sys 65 s, as `/usr/bin/time` reports them): 212 Python tests, the drawings, the joined netlists,
+the rule script and the seven sign-off runs, all SIGNOFF PASS but signoff/mixer_linearity.toml,
+which ends SIGNOFF OPEN on its pending row. The commits after it change only the documents and the
+Makefile's order of runs, which was tried and taken back. The wall time is 10 s over the 30 minutes
+that the drawing work aims at on 8 cores, and the CPU time is 4 minutes under the 200 of the budget.
+On 2 cores the same CPU time gives about 98 minutes of wall time, inside CI's 120. A run that started
+the short configurations beside the mixer's (commit 3fa2c4a) took 1915 s and 217.5 CPU minutes,
+because the sharing of the cores slowed every simulation, so the configurations run one after the
+other. The image rejection of the pair at 30 samples runs in CI at tt; at ss and ff it runs outside
+CI by `make iq-mismatch`, because with them the whole would pass 200 CPU minutes.
 
 ## 6. Open items
 
 signoff/pending lists two open rows. The I/Q phase sigma over 30 samples is 1.04 to 1.11 degrees
-against the 0.8 degree of the quadrature plan, so the image rejection at the worst sample is 32.7 to
+against the 0.8 degree of the quadrature plan, so the image rejection at the worst sample is 31.8 to
 33.6 dB, over the 30 dB row and under the 35 dB target (four versions in the design note "I/Q phase
 under mismatch"). The gain of the single mixer drops by 1.25 to 2.22 dB at -10 dBm against the 1 dB
 of the compression row (three attempts in the design note "Gain compression of the single mixer").

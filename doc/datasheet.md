@@ -100,7 +100,7 @@ as given in the second table.
 
 The table below gives this version's rows from `signoff run signoff/mixer.toml`, which ended SIGNOFF
 PASS in both runs named. Each cell gives first the CI run of commit 75c3782, with the IF amplifier
-and its reference simulated from their schematics, then the CI run of commit 3dc6fbf, with both drawn
+and its reference simulated from their schematics, then the CI run of commit 302a160, with both drawn
 and extracted. switch_quad and lo_driver are extracted in both runs, and replica_bias and power_down
 are schematic. Figures under mismatch are the worst of 30 fixed-seed samples.
 
@@ -110,9 +110,9 @@ are schematic. Figures under mismatch are the worst of 30 fixed-seed samples.
 | Gain, 150 mV on each LO source | at least 4 dB | 8.32 / 8.45 dB | 7.45 / 7.46 dB | 8.33 / 8.54 dB |
 | Gain, 600 mV on each LO source | at least 4 dB | 8.31 / 8.44 dB | 7.42 / 7.45 dB | 8.33 / 8.55 dB |
 | Gain after a 1 us supply ramp | at least 4 dB | 8.31 / 8.44 dB | 7.39 / 7.41 dB | 8.37 / 8.59 dB |
-| Conversion gain, worst of 30 | at least 4 dB | 7.90 / 8.03 dB | 6.62 / 6.64 dB | 8.05 / 7.93 dB |
-| LO-to-IF isolation, worst of 30 | at least 30 dB at tt, 36 dB at ss and ff | 65.8 / 67.1 dB | 69.8 / 70.9 dB | 63.0 / 64.4 dB |
-| RF-to-IF isolation, worst of 30 | at least 30 dB at tt, 36 dB at ss and ff | 43.9 / 45.8 dB | 44.0 / 45.7 dB | 44.7 / 46.6 dB |
+| Conversion gain, worst of 30 | at least 4 dB | 7.90 / 8.02 dB | 6.62 / 6.61 dB | 8.05 / 7.90 dB |
+| LO-to-IF isolation, worst of 30 | at least 30 dB at tt, 36 dB at ss and ff | 65.8 / 67.0 dB | 69.8 / 70.5 dB | 63.0 / 64.4 dB |
+| RF-to-IF isolation, worst of 30 | at least 30 dB at tt, 36 dB at ss and ff | 43.9 / 45.7 dB | 44.0 / 45.7 dB | 44.7 / 46.6 dB |
 | Quad gain in the mixer, model | at least -4.5 dB | -3.28 / -3.18 dB | -3.23 / -3.14 dB | -3.31 / -3.22 dB |
 | Wake-up to within 1 dB of settled gain | at most 300 ns | 42.5 / 42.5 ns | 65.0 / 65.0 ns | 30 / 30 ns |
 | Active power | at most 10 mW at tt | 4.74 / 4.74 mW | | |
@@ -124,7 +124,7 @@ are schematic. Figures under mismatch are the worst of 30 fixed-seed samples.
 | Noise figure, DSB, model estimate | at most 12 dB (stretch) | 11.52 / 11.60 dB | 11.14 / 11.23 dB | 12.37 / 12.43 dB |
 | Self-bias loop phase margin | at least 45 deg | 88.3 deg | 84.9 deg | 88.7 deg |
 
-Only the isolations move by more than 0.5 dB, up by 1.1 to 1.9 dB, because the drawn amplifier's
+Only the isolations move by more than 0.5 dB, up by 0.7 to 1.9 dB, because the drawn amplifier's
 output wiring lowers its output pole against the RF and LO at 2.4 GHz, and the Cif routes add
 capacitance at the quad drains, which also lifts the quad's gain by 0.1 dB (design note "Rows on the
 extracted IF amplifier and reference"). Every other row moves by less than 0.25 dB or 10 percent.
@@ -329,12 +329,13 @@ quad and the coupling capacitors take less than 0.1 dB. The amplifier's inputs t
 on each side, and one side of the pair nearly cuts off at each peak. The row gain_compression of
 signoff/mixer_linearity.toml, run in CI, asks for at most 1 dB there and is missed at every corner
 (design note "Gain compression of the single mixer", with three attempts). The pair compresses about
-2.5 dB later because its two quads load the same RF pins, so less RF reaches each amplifier.
+2.5 dB later, partly because its two quads share the RF pins and so load them more, which
+lowers the RF that reaches each amplifier (0.9 dB less gain at tt).
 
 ## 10. RF input impedance
 
 The table below gives the differential impedance at the RF pins at 2.4 GHz, from the CI run of commit
-3dc6fbf with switch_quad, lo_driver, if_amp and if_reference extracted. The transistor figure is the
+302a160 with switch_quad, lo_driver, if_amp and if_reference extracted. The transistor figure is the
 2.4 GHz tone of the pin voltage over that of the source current in the mixer bench. The model figure
 is the same ratio in the conversion-matrix solution of the model bench at that corner, which holds
 Crf, the ring, the pumped quad and the amplifier's input over nine LO sidebands.
@@ -397,7 +398,7 @@ instance (the four units and four K units of the multiplier, each half of the pa
 instance) as in the schematic. Simulated finger by finger, the mixer bench took 49 percent more CPU
 time with the reference alone extracted, against 3 percent with its fingers joined.
 
-The table below gives the runs of the four cells' own configurations in the CI run of commit 3dc6fbf
+The table below gives the runs of the four cells' own configurations in the CI run of commit 302a160
 (`signoff run`, Magic's extracted netlists, no mismatch). All four ended SIGNOFF PASS. The amplifier
 and reference rows give the schematic figure after the slash. Each configuration also holds one
 planted layout fault, which its LVS catches.
@@ -560,7 +561,7 @@ the conditions that differ from the single mixer's or that the pair adds.
 ### 14.4 Electrical characteristics
 
 The table below gives the figures from `signoff run signoff/mixer_iq.toml` in the CI run of commit
-3dc6fbf, which ended SIGNOFF PASS, with switch_quad, lo_driver, if_amp and if_reference extracted and
+302a160, which ended SIGNOFF PASS, with switch_quad, lo_driver, if_amp and if_reference extracted and
 the other blocks from their schematics, without mismatch. Where a cell holds two figures, the first
 comes from the CI run of commit 75c3782 with the amplifiers and reference from their schematics. The
 power at ss and ff comes from the matched runs of `make iq-mismatch` on the schematic amplifiers,
@@ -598,13 +599,13 @@ at tt in CI, because the runs at ss and ff would take CI past 200 CPU minutes.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Image rejection, worst of 30 | at least 30 dB | 32.9 dB (32.7 dB extracted) | 33.6 dB | 32.8 dB |
+| Image rejection, worst of 30 | at least 30 dB | 32.9 dB (31.8 dB extracted) | 33.6 dB | 32.8 dB |
 | Phase error, sigma | | 1.04 deg | 1.06 deg | 1.11 deg |
 | Gain imbalance, sigma | | 0.039 dB | 0.099 dB | 0.035 dB |
 | Lower channel gain, worst of 30 | at least 4 dB | 7.22 dB | 5.20 dB | 7.37 dB |
 | LO-to-IF isolation, worst of 30 | at least 36 dB | 72.4 dB | 75.9 dB | 66.8 dB |
 | RF-to-IF isolation, worst of 30 | at least 36 dB | 38.3 dB | 41.1 dB | 39.9 dB |
-| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 / 0.114 dB | 0.221 / 0.231 dB | 0.046 / 0.070 dB |
+| IF amplifier gain difference, worst of 30 | at most 0.25 dB | 0.090 / 0.109 dB | 0.221 / 0.208 dB | 0.046 / 0.083 dB |
 
 The image rejection at the worst sample is set by the I/Q phase, which spreads with the mismatch of
 the divider's data pairs and of the stages behind it (design note "I/Q phase under mismatch"). Its
@@ -616,7 +617,7 @@ sigma stays above the 0.8 degree that the quadrature plan targets, so the worst 
 With en low and iref off the divider's clock gates are held at vss by 80 um switches, the chains park
 with their drivers' PMOS off, and both quads' gates and lod are held at vss. The table below gives the
 wake, power-down and start-up figures of the CI runs of commits 75c3782 (schematic amplifiers and
-reference, first figure) and 3dc6fbf (extracted, second figure).
+reference, first figure) and 302a160 (extracted, second figure).
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
