@@ -153,9 +153,10 @@ def gather(schematic_text, extracted_text, cell):
         if len(fingers) != needed:
             names = ", ".join(owner.name for owner in owners)
             raise FingerError(f"{names}: {len(fingers)} fingers drawn, {needed} in the schematic")
-        drain, source = side_areas(fingers, owners[0].drain)
         extra = extra_of(fingers)
         for owner in owners:
+            # owners of one kind may name their ends the other way round
+            drain, source = side_areas(fingers, owner.drain)
             devices.append(device_line(owner.name, owner, owner.fingers, owner.fingers / needed,
                                        drain, source, extra))
 
