@@ -425,6 +425,12 @@ gives what did not hold, with what was done.
        not follow the LO amplitude, and the pair at ff draws 11.61 mW at 300 mV and 11.66 mW at 600 mV
        of LO.
      - datasheet section 12.3, from make iq-mismatch
+   * - H5
+     - Leading weaker LO source, some ss mismatch samples and ss at 150 mV, 5.167 GHz under mismatch
+       miss 30 dB or 4 dB; iref on in power-down breaks 5 uA.
+     - datasheet
+     - Documented; iref off asleep is a pin condition.
+     - signoff/pending
 
 9. Review of the quadrature plan
 --------------------------------

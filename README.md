@@ -47,7 +47,7 @@ Isolation and the gain under mismatch are read at the worst of 30 fixed-seed mis
 | Gain at the worst of 30 samples | at least 4 dB | 7.90 / 8.02 dB | 6.62 / 6.61 dB | 8.05 / 7.90 dB |
 | Wake-up to within 1 dB of settled gain | at most 300 ns | 42.5 / 42.5 ns | 65.0 / 65.0 ns | 30 / 30 ns |
 | Active power | at most 10 mW | 4.74 / 4.74 mW | | |
-| Power-down current | at most 5 uA | | | 0.73 / 0.73 uA |
+| Power-down current, iref off | at most 5 uA | | | 0.73 / 0.73 uA |
 | Tail current after a forced dead start | at least 400 uA | 817 / 817 uA | 475 / 475 uA | 1271 / 1271 uA |
 | Model against transistors | within 1 dB | 0.022 / 0.031 dB | 0.016 / 0.035 dB | 0.053 / 0.061 dB |
 | Noise figure, DSB, model estimate from .noise | at most 12 dB (stretch) | 11.52 / 11.60 dB | 11.14 / 11.23 dB | 12.37 / 12.43 dB |
@@ -133,22 +133,29 @@ each channel and the targets of the pair's plans.
 | LO-to-IF / RF-to-IF isolation, worst of 30, lower channel, schematic amplifiers | at least 30 dB (36 dB margin) | 72.4 / 38.3 dB | 75.9 / 41.1 dB | 66.8 / 39.9 dB |
 | Wake-up of both channels | at most 300 ns | 50 / 62.5 ns | 92.5 / 105 ns | 40 / 47.5 ns |
 | Supply power at 150 / 300 / 600 mV of LO, extracted at tt | at most 10 mW at tt | 7.86 / 7.94 / 8.01 mW | 3.71 / 4.02 / 4.20 mW | 11.58 / 11.61 / 11.66 mW |
-| Power-down current, 600 mV of LO running | at most 5 uA | | | 1.62 / 1.62 uA |
+| Power-down current, iref off, 600 mV of LO running | at most 5 uA | | | 1.62 / 1.62 uA |
 | Divider gate stress in power-down | at most 1.32 V | | | 1.19 / 1.19 V |
 | Gain 30 ns after a late LO | at least 4 dB | 7.48 / 7.47 dB | 5.82 / 5.56 dB | 7.76 / 8.03 dB |
 | Stage1 self-bias phase margin | at least 45 deg | 82 deg | 99 deg | 76 deg |
 | Bias error 100 ns after a 1 us ramp | at most 10 percent | 0.82 / 0.85 % | 2.10 / 2.65 % | 0.30 / 0.31 % |
 
-Every row of signoff/mixer_iq.toml is met on the extracted amplifiers. The wake-up and the bias
-error move by more than 10 percent, because the drawn reference and amplifiers carry 50 to 160 fF on
-the bias nodes that the beta multiplier charges after enable (design note "Rows on the extracted IF
-amplifier and reference"). The four clock devices of the divider share one tail, so an unbalanced
-LO from a real balun leaves at least 40 dB of image rejection at 300 mV (37.7 dB at ss with 600 mV,
-datasheet section 14.4). Under mismatch the I/Q phase sigma is 1.04 to 1.11 degrees, above the 0.8
-degree that the quadrature plan ("Quadrature accuracy of the I/Q pair") targets, which is listed in
+Every row of signoff/mixer_iq.toml is met on the extracted amplifiers. The wake-up and the bias error
+move by more than 10 percent, because the drawn reference and amplifiers carry 50 to 160 fF on the
+bias nodes that the beta multiplier charges after enable (design note "Rows on the extracted IF
+amplifier and reference"). The four clock devices of the divider share one tail, which keeps the
+common mode of an unbalanced LO off the latch currents. The row with one LO source 1 dB weaker and 5
+degrees late holds with the weaker source lagging, which is the only sign its bench applies (37.7 dB
+at ss with 600 mV, datasheet section 14.4). With the weaker source leading instead, which the
+operating conditions also allow, the image rejection is lower and fails the 30 dB at ss. Under
+mismatch the I/Q phase sigma is 1.04 to 1.11 degrees, above the 0.8 degree that the quadrature plan
+("Quadrature accuracy of the I/Q pair") targets. With this spread some mismatch samples at ss fall
+under 30 dB of image rejection, so the 30 dB is not held at ss; the 33.6 dB at ss in the table is the
+worst of the 30 samples of `make iq-mismatch`, the record of that run and not a bound. At ss at the
+top of the band, 150 mV on each LO source leaves most mismatch samples under 4 dB of gain and under
+30 dB of image rejection (datasheet sections 14.3 and 14.5). These cases are listed in
 signoff/pending. The power at ff (11.6 mW) is above the 10 mW that the single mixer's row sets at tt,
-and is given for the integrator's budget. Each channel of the pair compresses 1 dB at -8.5 dBm at
-tt, -11.1 dBm at ss and -10.4 dBm at ff, with an IIP3 of 1.5, -1.9 and 0.0 dBm (doc/linearity.md).
+and is given for the integrator's budget. Each channel of the pair compresses 1 dB at -8.5 dBm at tt,
+-11.1 dBm at ss and -10.4 dBm at ff, with an IIP3 of 1.5, -1.9 and 0.0 dBm (doc/linearity.md).
 
 ## 4. Model
 
@@ -212,13 +219,21 @@ CI by `make iq-mismatch`, because with them the whole would pass 200 CPU minutes
 
 ## 6. Open items
 
-signoff/pending lists two open rows. The I/Q phase sigma over 30 samples is 1.04 to 1.11 degrees
-against the 0.8 degree of the quadrature plan, so the image rejection at the worst sample is 31.8 to
-33.6 dB, over the 30 dB row and under the 35 dB target (four versions in the design note "I/Q phase
-under mismatch"). The gain of the single mixer drops by 1.25 to 2.22 dB at -10 dBm against the 1 dB
-of the compression row (three attempts in the design note "Gain compression of the single mixer").
-Every row of the specification is met, and every configuration in signoff/ ends SIGNOFF PASS except
-signoff/mixer_linearity.toml, which ends SIGNOFF OPEN on that row.
+signoff/pending lists four open rows. The I/Q phase sigma over 30 samples is 1.04 to 1.11 degrees
+against the 0.8 degree of the quadrature plan (four versions in the design note "I/Q phase under
+mismatch"). The worst of the 30 samples of `make iq-mismatch` gives 31.8 to 33.6 dB of image
+rejection, but with this spread some mismatch samples at ss fall under 30 dB, so the pair's 30 dB
+under mismatch is not held at ss. Two more cases of the pair fail: with the weaker LO source leading
+the other, rather than lagging as in the unbalanced-LO row, the image rejection fails the 30 dB at
+ss; and at ss at the top of the band (5.167 GHz) with 150 mV on each LO source, most mismatch samples
+fall under 4 dB of gain and under 30 dB of image rejection. The gain of the single mixer drops by
+1.25 to 2.22 dB at -10 dBm against the 1 dB of the compression row (three attempts in the design note
+"Gain compression of the single mixer"). Every row of the specification is met, and every
+configuration in signoff/ ends SIGNOFF PASS except signoff/mixer_linearity.toml, which ends SIGNOFF
+OPEN on that row. The three failing cases of the pair stand in signoff/pending as the project's own
+rows, because no run of a configuration shows them: the iq bench makes the weaker source lag only,
+the 30 fixed-seed samples of `make iq-mismatch` at ss stay over 30 dB, and no configuration runs
+150 mV at 5.167 GHz under mismatch.
 
 Not run or not checked: antenna rules, density rules and wire resistance (the sign-off extracts
 capacitance only); lo_divider, the phase chains, replica_bias and power_down are not drawn, so they
@@ -228,10 +243,11 @@ configurations of the four drawn cells, in the model bench, in the linearity swe
 crossings; `make iq-mismatch` and `make crossings` were not rerun on the extracted amplifier and
 reference, so doc/iq_mismatch.md and doc/crossings.md hold the schematic amplifier; the crossings
 were not run on the I/Q pair, except fast devices at 1.08 V and 85 C with 150 mV of LO, which is a
-row; the pair's mismatch runs are at 300 mV of LO only, and the unbalanced LO at 600 mV and the
-wake-up with 150 mV of LO were run once outside CI (datasheet, sections 14.4 and 14.6); the divider
-and the chains are not drawn, so the pair's systematic I/Q phase is a schematic figure with
-estimated wire loads; the taper's self-bias loop in each phase of the pair has no port to break in a
-bench, and its stability rests on a hand analysis (doc/design_review.rst, section 6). The noise
-figure is an estimate, because ngspice has no periodic noise analysis. The area leaves out the
+row; the pair's mismatch runs are at 300 mV of LO at 5.0 GHz only, and the case at ss with 150 mV of
+LO at 5.167 GHz under mismatch, which fails, has no run of its own in the project; the unbalanced LO
+at 600 mV and the wake-up with 150 mV of LO were run once outside CI (datasheet, sections 14.4 and
+14.6); the divider and the chains are not drawn, so the pair's systematic I/Q phase is a schematic
+figure with estimated wire loads; the taper's self-bias loop in each phase of the pair has no port to
+break in a bench, and its stability rests on a hand analysis (doc/design_review.rst, section 6). The
+noise figure is an estimate, because ngspice has no periodic noise analysis. The area leaves out the
 routing between the cells and any pads.

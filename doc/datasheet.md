@@ -50,7 +50,7 @@ The top cell rx_mixer has the pins below, in this order.
 | lo_p, lo_n | input | LO, 100 MHz above the RF, from two antiphase 50 ohm sources, AC-coupled inside |
 | if_p, if_n | output | IF, 100 MHz, differential, for a load of 300 fF per side |
 | en | input | enable, CMOS level, high is active |
-| iref | input | reference current, 20 uA sunk by the IP while en is high |
+| iref | input | reference current, 20 uA sunk by the IP while en is high; must be off while en is low, because the IP sinks it to vss in power-down |
 | vdd, vss | supply | 1.08 V to 1.32 V, and ground |
 
 The cells below make up rx_mixer. Each is one hand-written SPICE subcircuit in cells/. The leaf
@@ -85,7 +85,7 @@ as given in the second table.
 | IF frequency | | 100 | | MHz |
 | RF amplitude, differential at the sources | | 5 | | mV |
 | LO amplitude on each 50 ohm source | 150 | 300 | 600 | mV |
-| Reference current iref | | 20 | | uA |
+| Reference current iref, en high (off while en is low) | | 20 | | uA |
 | IF load per side | | 300 | | fF |
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors |
@@ -116,7 +116,7 @@ are schematic. Figures under mismatch are the worst of 30 fixed-seed samples.
 | Quad gain in the mixer, model | at least -4.5 dB | -3.28 / -3.18 dB | -3.23 / -3.14 dB | -3.31 / -3.22 dB |
 | Wake-up to within 1 dB of settled gain | at most 300 ns | 42.5 / 42.5 ns | 65.0 / 65.0 ns | 30 / 30 ns |
 | Active power | at most 10 mW at tt | 4.74 / 4.74 mW | | |
-| Power-down current | at most 5 uA at ff | | | 0.73 / 0.73 uA |
+| Power-down current, iref off | at most 5 uA at ff | | | 0.73 / 0.73 uA |
 | Tail current after a forced dead start | at least 400 uA | 817 / 817 uA | 475 / 475 uA | 1271 / 1271 uA |
 | Restart time of the IF reference | at most 250 ns | 99.8 / 101.0 ns | 140.8 / 143.2 ns | 60.3 / 60.6 ns |
 | Gate peak, power-down to wake | at most 1.32 V | 1.076 / 1.076 V | 1.104 / 1.104 V | 1.027 / 1.027 V |
@@ -220,10 +220,13 @@ The plot below shows the isolation of each sample of the extracted run, with the
 ## 6. Wake-up and power-down
 
 With en low, power_down holds the quad gates and lod at vss and switches off the IF amplifier's
-reference and the replica's mirror, and the supply current is leakage only, 0.71 uA at ff and 85 C in the extracted run. On en rising, a pulse of
-about 37 ns (22 ns at ff, 60 ns at ss) charges both Cif through a copy of the amplifier's bias replica,
-while the gates settle to vgb through Rb. Without a valid LO both lod outputs rest at vdd, so Cg
-charges to vgb - vdd and the first LO edge can only pull a gate down.
+reference and the replica's mirror. With iref off, the supply current is then leakage only, 0.73 uA
+at ff and 85 C in the extracted run (sleep bench, CI run of commit 302a160). iref must be off while
+en is low: replica_bias's power-down switch sinks a running iref to vss, and its 20 uA then adds to
+the power-down current, four times the 5 uA row. On en rising, a pulse of about 37 ns (22 ns at ff,
+60 ns at ss) charges both Cif through a copy of the amplifier's bias replica, while the gates settle
+to vgb through Rb. Without a valid LO both lod outputs rest at vdd, so Cg charges to vgb - vdd and
+the first LO edge can only pull a gate down.
 
 The wake bench reads the gain frame by frame over 10 ns frames after the enable edge, against a run
 that settled with en high from the start. The gain is within 1 dB of its settled value 42.5 ns after
@@ -530,7 +533,7 @@ are those of rx_mixer.
 | lo_p, lo_n | input | LO at twice the LO frequency, 5.000 GHz to 5.167 GHz, 150 mV to 600 mV on each 50 ohm source |
 | if_i_p, if_i_n | output | I channel IF, 100 MHz, 300 fF per side |
 | if_q_p, if_q_n | output | Q channel IF, lagging I by 90 degrees for an RF below the LO, 300 fF per side |
-| en, iref, vdd, vss | | as rx_mixer |
+| en, iref, vdd, vss | | as rx_mixer; iref must be off while en is low (section 2) |
 
 The cells below are added for the pair. The others are those of rx_mixer.
 
@@ -550,13 +553,19 @@ the conditions that differ from the single mixer's or that the pair adds.
 | Parameter | Minimum | Typical | Maximum | Unit |
 | --- | --- | --- | --- | --- |
 | LO frequency at the pins, twice the quads' LO | 5.000 | 5.000 | 5.167 | GHz |
-| LO amplitude on each 50 ohm source | 150 | 300 | 600 | mV |
+| LO amplitude on each 50 ohm source (note 1) | 150 | 300 | 600 | mV |
 | LO amplitude imbalance between the sources | | | 1 | dB |
-| LO phase imbalance between the sources | | | 5 | degrees |
+| LO phase imbalance between the sources (note 2) | | | 5 | degrees |
 | RF frequency | 2.400 | 2.400 | 2.4835 | GHz |
 | IF frequency, RF below the LO | | 100 | | MHz |
 | IF load per side, each channel | | 300 | | fF |
-| Reference current iref | | 20 | | uA |
+| Reference current iref, en high (off while en is low) | | 20 | | uA |
+
+Note 1: at ss at the top of the band (5.167 GHz), 150 mV on each source leaves most mismatch samples
+under 4 dB of gain and under 30 dB of image rejection (section 14.5).
+
+Note 2: the rows with an unbalanced LO (section 14.4) hold with the weaker source lagging the other.
+With the weaker source leading, the image rejection is lower and fails the 30 dB at ss.
 
 ### 14.4 Electrical characteristics
 
@@ -582,12 +591,14 @@ because the power rows run at tt only.
 | Stage1 self-bias phase margin | at least 45 deg | 82 deg | 99 deg | 76 deg |
 
 Every figure of the table assumes LO sources in antiphase with equal amplitudes, except the row with
-one source weakened. The gate LO at ss is 42 percent of that at tt, because the divider's tail takes
-part of the latch swing and the clock bias falls to 34 uA there, so the pair's gain margin is smallest
-at the slow corner with a weak LO. The power at ff exceeds 10 mW, which the single mixer's row sets at
-tt only. With 600 mV on one source and 1 dB less and 5 degrees of lag on the other, the image
-rejection at ss is 37.7 dB at 5.0 GHz and 39.7 dB at 5.167 GHz (`signoff sim signoff/mixer_iq.toml iq
---corner ss --at lo_amp=0.6 --at lo_weak=1,-1`, outside CI).
+one source weakened. That row holds with the weaker source lagging, the only sign that the iq bench
+applies. With the weaker source leading the other by the 5 degrees that section 14.3 allows, the
+image rejection is lower and fails the 30 dB at ss. The gate LO at ss is 42 percent of that at tt,
+because the divider's tail takes part of the latch swing and the clock bias falls to 34 uA there, so
+the pair's gain margin is smallest at the slow corner with a weak LO. The power at ff exceeds 10 mW,
+which the single mixer's row sets at tt only. With 600 mV on one source and 1 dB less and 5 degrees
+of lag on the other, the image rejection at ss is 37.7 dB at 5.0 GHz and 39.7 dB at 5.167 GHz
+(`signoff sim signoff/mixer_iq.toml iq --corner ss --at lo_amp=0.6 --at lo_weak=1,-1`, outside CI).
 
 ### 14.5 Mismatch
 
@@ -609,8 +620,15 @@ at tt in CI, because the runs at ss and ff would take CI past 200 CPU minutes.
 
 The image rejection at the worst sample is set by the I/Q phase, which spreads with the mismatch of
 the divider's data pairs and of the stages behind it (design note "I/Q phase under mismatch"). Its
-sigma stays above the 0.8 degree that the quadrature plan targets, so the worst sample is 2.8 to
-3.6 dB over the 30 dB row and under the 35 dB target.
+sigma stays above the 0.8 degree that the quadrature plan targets. With this spread some mismatch
+samples at ss fall under 30 dB, so the 30 dB is not held at ss: the worst of 30 in the table above is
+the record of that run's 30 samples, not a bound.
+
+At ss at the top of the band (5.167 GHz, RF 2.4835 GHz) with 150 mV on each LO source, most mismatch
+samples fall under 4 dB of gain and under 30 dB of image rejection. At ss the divider and the chains
+barely swing the quad gates from this input, and their mismatch takes up to a quarter of that swing
+away. The mismatch runs of the table are at 300 mV of LO at 5.0 GHz, and no run of this case is in the
+project.
 
 ### 14.6 Wake-up and power-down
 
@@ -622,7 +640,7 @@ reference, first figure) and 302a160 (extracted, second figure).
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | Wake-up of both channels to 1 dB of settled gain | at most 300 ns | 50 / 62.5 ns | 92.5 / 105 ns | 40 / 47.5 ns |
-| Power-down current, 600 mV of LO running | at most 5 uA | | | 1.62 / 1.62 uA |
+| Power-down current, iref off, 600 mV of LO running | at most 5 uA | | | 1.62 / 1.62 uA |
 | Divider gate-to-drain or gate-to-source in power-down | at most 1.32 V | | | 1.19 V |
 | Gain 30 ns after the LO arrives 100 ns after enable | at least 4 dB | 7.48 / 7.47 dB | 5.82 / 5.56 dB | 7.76 / 8.03 dB |
 | Quad gate peak through that run | at most 1.32 V | 1.10 / 1.10 V | 1.05 / 1.00 V | 1.10 / 1.10 V |

@@ -47,9 +47,9 @@ at tt with 600 mV of LO, against its earlier 8.45 mW.
 
 | Case | Hazard | Row or run |
 | --- | --- | --- |
-| ss with 150 mV of LO at 5.167 GHz | the tail's drain voltage and the lower loads cut the latch swing, so the chains lose gain | iq_gain_band_edge and iq_gain_lo_range at ss |
+| ss with 150 mV of LO at 5.167 GHz | the tail's drain voltage and the lower loads cut the latch swing, so the chains lose gain | iq_gain_band_edge and iq_gain_lo_range at ss, without mismatch; under mismatch most samples fall under 4 dB (signoff/pending) |
 | Fast devices at 1.08 V and 85 C with 150 mV of LO | the clock devices lose their drain voltage to the tail and the latches stop dividing | iq_gain_fast_low_supply |
-| Unbalanced LO, either source | the tail node's capacitance lets the 5 GHz common mode through | image_rejection_lo_imbalance at tt, ss and ff |
+| Unbalanced LO, either source weaker | the tail node's capacitance lets the 5 GHz common mode through | image_rejection_lo_imbalance at tt, ss and ff, with the weaker source lagging; with it leading the 30 dB fails at ss (signoff/pending) |
 | Power-down with 600 mV of LO at ff | the clock devices and the tail conduct on LO peaks | iq_power_down and divider_gate_stress |
 | Supply ramp with enable high | the replica stack starts late and the chains start at the wrong bias | iq_bias_start |
 | No LO | the divider runs free, or rests with the chains at their trip points | divider_free bench, iq_late_lo_gate_peak |

@@ -29,4 +29,4 @@ The drawn reference carries 66 fF on beta_p, 53 fF on tail_gate and 50 fF on bia
 | IF amplifier gain difference, worst of 30 | tt, ss, ff | 0.090, 0.221, 0.046 dB | 0.109, 0.208, 0.083 dB |
 | Image rejection, worst of 30 | tt | 32.9 dB | 31.8 dB |
 
-The joined netlists keep the schematic's instances, so the kit draws mismatch on the same devices, but the extracted instances come in another order, and each of the 30 fixed seeds then hands its draws to other devices. The 30 samples are a new set, and figures at their worst sample move with it. The run of commit 3dc6fbf, whose joined netlists still held the shorted dummies and so another order, gave 0.114, 0.231 and 0.070 dB and 32.7 dB on the same circuit. The image rejection at the worst sample is set by the I/Q phase spread of the divider and the chains, whose sigma of about 1.05 degrees puts the worst of 30 between 31 and 34 dB (design note "I/Q phase under mismatch"), and it stays over the 30 dB row.
+The joined netlists keep the schematic's instances, so the kit draws mismatch on the same devices, but the extracted instances come in another order, and each of the 30 fixed seeds then hands its draws to other devices. The 30 samples are a new set, and figures at their worst sample move with it. The run of commit 3dc6fbf, whose joined netlists still held the shorted dummies and so another order, gave 0.114, 0.231 and 0.070 dB and 32.7 dB on the same circuit. The image rejection at the worst sample is set by the I/Q phase spread of the divider and the chains, whose sigma of about 1.05 degrees puts the worst of 30 between 31 and 34 dB in these runs (design note "I/Q phase under mismatch"); with the same spread some samples at ss fall under the 30 dB row, so these runs are a record and not a bound.
