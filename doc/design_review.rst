@@ -427,10 +427,10 @@ gives what did not hold, with what was done.
      - datasheet section 12.3, from make iq-mismatch
    * - H5
      - Leading weaker LO source, some ss mismatch samples and ss at 150 mV, 5.167 GHz under mismatch
-       miss 30 dB or 4 dB; iref on in power-down breaks 5 uA.
+       miss 30 or 4 dB; iref on in power-down breaks 5 uA.
      - datasheet
-     - Documented; iref off asleep is a pin condition.
-     - signoff/pending
+     - Documented, iref off as a pin condition.
+     - signoff/pending; pin table
 
 9. Review of the quadrature plan
 --------------------------------
