@@ -216,13 +216,15 @@ because the sharing of the cores slowed every simulation, so the configurations 
 other. The image rejection of the pair at 30 samples runs in CI at tt; at ss and ff it runs outside
 CI by `make iq-mismatch`, because with them the whole would pass 200 CPU minutes.
 
-The CPU time depends on the machine. The CI run of commit 44cc164, which changed only documents, on a
-clean clone with an empty HOME on another machine (8 cores of an AMD EPYC at 2.45 GHz, nothing else
-running) took 3067 s of wall time and 19583 CPU seconds (326.4 CPU minutes, user 19466 s plus sys
-117 s, as `/usr/bin/time` reports them), with 213 Python tests and the same verdicts. That is 1.67 times
-the CPU time of the same work in the run of 302a160, 126 CPU minutes over the budget of 200, and on 2
-cores of that machine it would take about 163 minutes, past CI's 120. The CI run that landed commit
-b88a438 took 1984 s of wall time; its CPU time was not reported.
+The CPU time depends on the machine. The CI run of commit 6ee453a, which changed only documents, on a
+fresh clone with a copy of shared/ beside it and an empty HOME, on another machine (8 cores of an AMD
+EPYC at 2.45 GHz, nothing else running), took 2610 s of wall time and 17440 CPU seconds (290.7 CPU
+minutes, user 17335 s plus sys 105 s, as `/usr/bin/time` reports them), with 213 Python tests, the
+lock compared, and the same verdicts. That is 1.48 times the CPU time of the same work in the run of
+302a160, 91 CPU minutes over the budget of 200, and on 2 cores of that machine it would take about
+145 minutes, past CI's 120. An earlier run of commit 44cc164 on the same machine took 3067 s and
+326.4 CPU minutes. The CI run that landed commit b88a438 took 1984 s of wall time; its CPU time was
+not reported.
 
 ## 6. Open items
 
@@ -256,6 +258,6 @@ divider and the chains are not drawn, so the pair's systematic I/Q phase is a sc
 estimated wire loads; the taper's self-bias loop in each phase of the pair has no port to break in a
 bench, and its stability rests on a hand analysis (doc/design_review.rst, section 6). The noise
 figure is an estimate, because ngspice has no periodic noise analysis. The CPU time of `bash .ci/run`
-was under the 200 minutes of the budget on the machine of the run of 302a160 and over it, at 326.4
-minutes, on the machine of the run of 44cc164 (section 5). The area leaves out the routing between
+was under the 200 minutes of the budget on the machine of the run of 302a160 and over it, at 290.7
+minutes, on the machine of the run of 6ee453a (section 5). The area leaves out the routing between
 the cells and any pads.
